@@ -1,0 +1,61 @@
+# ============================================================================
+# Makefile : builds netlists and the sequencer image
+# ============================================================================
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+DRAWN    := $(basename $(notdir $(filter-out %/schematic.py,$(wildcard xschem/draw/*.py))))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+PYTHON   ?= python3
+
+.PHONY: all setup schematics netlists rtl main test clean
+
+all: schematics netlists rtl
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# ----------------------------------------------------------------------------
+# Sheets drawn from device lists
+# ----------------------------------------------------------------------------
+schematics: $(addprefix xschem/,$(addsuffix .sch,$(DRAWN)))
+
+xschem/%.sch: xschem/draw/%.py xschem/draw/schematic.py
+	cd xschem/draw && $(PYTHON) $*.py
+
+# ----------------------------------------------------------------------------
+# Leaf cells from xschem
+# ----------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# xschem needs its user folder, which an empty HOME lacks
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory' \
+	    --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem $*.sch
+	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Sequencer
+# ----------------------------------------------------------------------------
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+main: setup all
+	signoff sim signoff/hpdrv.toml system --corner tt
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+* loop gain at a DC hold point, two-injection probe at OUT
+* ============================================================================
+* loop.sp : loop gain and output pair current at a hold point
+* ============================================================================
+* The probe must sit between the amplifier output and Rf, which both lie
+* inside channel, so the deck builds the channel's analog path itself (bias,
+* amp, fbnet, trimdac at code 32, the same wire estimates) and opens the loop.
+
+.include $ROOT/spice/amp.spice
+.include $ROOT/spice/channel.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and fixed levels
+* ----------------------------------------------------------------------------
+vph     VPH     0  {vdd}
+vnh     VNH     0  {-vdd}
+vpl     VPL     0  {vlv}
+vnl     VNL     0  {-vlv}
+vena    ENA     0  {vdd}
+venab   ENA_B   0  {-vdd}
+vmute   MUTE    0  {-vdd}
+vmuteb  MUTE_B  0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Analog path of the channel, unmuted, code 32
+* ----------------------------------------------------------------------------
+xbias   ENA ENA_B IB_S1 IB_DRV IB_HO IB_CMP IB_DAC VPH VNH 0           bias
+xamp    SUM_A OUT_A 0 VPH VNH VPL VNL IB_S1 IB_DRV IB_HO ENA ENA_B    amp
+xfb     IN SUM FB 0 MUTE MUTE_B VPH VNH                               fbnet
+xdac    SUM VPH VNH VNH VNH VNH VNH VNH VPH VPH VPH VPH VPH
++       MUTE MUTE_B IB_DAC VPH VNH 0                                  trimdac
+xw_out  OUT_A OUT VNH  wireload r=0.1 c=0.5p
+xw_sum  SUM SUM_A VNH  wireload r=10 c=0.1p
+
+* comparator stays off, its bias output goes straight to VPH
+vcmp    IB_CMP  VPH  0
+
+* ----------------------------------------------------------------------------
+* Hold point, load and probe
+* ----------------------------------------------------------------------------
+vsig    INS     0    {-vhold}
+rsig    INS     IN   50
+vload   OUT     OUTL 0
+rl      OUTL    0    {rload}
+cl      OUTL    0    {cload}
+vprobe  FB      OUT  dc 0 ac 1
+iinj    0       OUT  dc 0 ac 0
+
+.control
+op
+wrdata loop_dc.txt v(out) i(vpl) i(vnl) i(vload) i(vprobe)
+echo "hold point: OUT at $&v(out) V"
+
+* voltage injection, from far below the dominant pole where a sound loop is
+* still in phase
+ac dec 40 1e-3 1e9
+let out_re = real(v(out))
+let out_im = imag(v(out))
+let fb_re  = real(v(fb))
+let fb_im  = imag(v(fb))
+wrdata loop_voltage.txt out_re out_im fb_re fb_im
+
+* current injection into the amplifier side
+alter @vprobe[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 1e-3 1e9
+let probe_re = -real(i(vprobe))
+let probe_im = -imag(i(vprobe))
+wrdata loop_current.txt probe_re probe_im
+.endc
+.end

@@ -1,0 +1,50 @@
+* output noise from 20 Hz to 20 kHz with each device's share
+* ============================================================================
+* noise.sp : output noise of the channel
+* ============================================================================
+
+.include $ROOT/spice/amp.spice
+.include $ROOT/spice/channel.spice
+
+* Gmin and source stepping fail on the channel at 16 ohm, and the fallback
+* transient operating point leaves the trim reference in another state. A
+* 1 Tohm shunt on every node lets the operating point converge directly.
+.option rshunt=1e12
+
+.param dvdd = {-vdd + vdig}
+
+* ----------------------------------------------------------------------------
+* Supplies and sequencer-level pins, code 32, unmuted
+* ----------------------------------------------------------------------------
+vph     VPH     0  {vdd}
+vnh     VNH     0  {-vdd}
+vpl     VPL     0  {vlv}
+vnl     VNL     0  {-vlv}
+vdig    DVDD    0  {dvdd}
+vd5     D5      0  {dvdd}
+vd4     D4      0  {-vdd}
+vd3     D3      0  {-vdd}
+vd2     D2      0  {-vdd}
+vd1     D1      0  {-vdd}
+vd0     D0      0  {-vdd}
+vmute   MUTE    0  {-vdd}
+vena    ENA     0  {dvdd}
+vclk    CMPCLK  0  {-vdd}
+
+* ----------------------------------------------------------------------------
+* Channel, input at rest through 50 ohm, 32 ohm load
+* ----------------------------------------------------------------------------
+xch     IN OUT 0 VPH VNH VPL VNL DVDD D5 D4 D3 D2 D1 D0 MUTE ENA CMPCLK CMP  channel
+vsig    INS     0  dc 0 ac 1
+rsig    INS     IN 50
+rl      OUT     0  32
+
+.control
+* one summary point gives every device's integrated output noise
+noise v(out) vsig dec 20 20 20k 1
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
+setplot noise2
+print all > noise_devices.txt
+.endc
+.end

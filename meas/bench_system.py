@@ -1,0 +1,115 @@
+# ============================================================================
+# bench_system.py : calibration, gain and idle power of hpdrv
+# ============================================================================
+
+import sys
+
+import numpy as np
+
+from meas.report import MeasureError, emit, run_dir
+from meas.spectrum import gain
+from meas.wave import read_vectors
+
+# ----------------------------------------------------------------------------
+# Bench timing
+# ----------------------------------------------------------------------------
+TONE_HZ       = 1e3
+TONE_END      = 1.0e-3
+IDLE_START    = 1.1e-3
+IDLE_END      = 1.4e-3
+UNMUTE_SETTLE = 50e-6
+MIN_WINDOW    = 0.25e-3
+OFFSET_LIMIT  = 2e-3
+SEARCH_TIME   = 48e-6
+
+COLUMNS = ["in", "out", "en", "ready", "code5", "code4", "code3", "code2", "code1", "code0",
+           "vph", "vnh", "vpl", "vnl", "dvdd", "i_vph", "i_vnh", "i_vpl", "i_vnl", "i_dvdd"]
+RAILS = ["vph", "vnh", "vpl", "vnl", "dvdd"]
+
+
+def load(path):
+    t, vectors = read_vectors(path, len(COLUMNS))
+    if t[-1] < IDLE_END * (1 - 1e-6):
+        raise MeasureError(f"{path} ends at {t[-1]:g} s, before {IDLE_END:g} s")
+    return t, dict(zip(COLUMNS, vectors))
+
+
+def rising_edge(t, v, threshold, after=0.0):
+    """First time after `after` at which v rises through threshold, or None."""
+    above = v > threshold
+    starts = np.nonzero(~above[:-1] & above[1:] & (t[1:] > after))[0]
+    if len(starts) == 0:
+        return None
+    k = starts[0]
+    return t[k] + (threshold - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def window(t, t0, t1):
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {t0:g} and {t1:g} s")
+    return inside
+
+
+def logic_threshold(wave):
+    return float(np.median(wave["vnh"] + 0.5 * (wave["dvdd"] - wave["vnh"])))
+
+
+def final_code(wave, threshold):
+    return sum(int(wave[f"code{k}"][-1] > threshold) << k for k in range(6))
+
+
+def idle_power(t, wave):
+    """Mean power that the five rails deliver over the idle window (W)."""
+    inside = window(t, IDLE_START, IDLE_END)
+    # a source's current flows into its positive node, so it delivers -V * I
+    power = -sum(wave[rail] * wave[f"i_{rail}"] for rail in RAILS)
+    return float(np.mean(power[inside]))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def main():
+    t, wave = load(run_dir() / "system.txt")
+    threshold = logic_threshold(wave)
+
+    t_enable = rising_edge(t, wave["en"], threshold)
+    if t_enable is None:
+        raise MeasureError("EN never rises")
+    t_ready = rising_edge(t, wave["ready"], threshold, after=t_enable)
+
+    offset = float(np.mean(wave["out"][window(t, IDLE_START, IDLE_END)]))
+    emit("offset_mv", offset * 1e3)
+    emit("code", final_code(wave, threshold))
+    emit("pq_mw", idle_power(t, wave) * 1e3)
+
+    if t_ready is None:
+        raise MeasureError("READY never rises, calibration did not finish")
+    print(f"READY at {t_ready * 1e6:.2f} us")
+
+    calibrating = window(t, t_enable, t_ready)
+    emit("vout_cal_mv", float(np.max(np.abs(wave["out"][calibrating]))) * 1e3)
+
+    # six bits of eight 1 us cycles end at READY
+    searching = window(t, t_ready - SEARCH_TIME, t_ready)
+    emit("vout_search_mv", float(np.max(np.abs(wave["out"][searching]))) * 1e3)
+
+    start = t_ready + UNMUTE_SETTLE
+    if TONE_END - start < MIN_WINDOW:
+        raise MeasureError(f"READY at {t_ready * 1e6:.1f} us leaves too little tone for the gain")
+    emit("gain", gain(t, wave["in"], wave["out"], TONE_HZ, start, TONE_END))
+
+    # a wrong code leaves no calibration time at all
+    if abs(offset) <= OFFSET_LIMIT:
+        emit("t_ready_us", (t_ready - t_enable) * 1e6)
+    else:
+        print(f"offset {offset * 1e3:.3f} mV is outside +/-2 mV, so t_ready_us is not given")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"bench_system: {error}", file=sys.stderr)
+        sys.exit(1)

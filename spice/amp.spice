@@ -1,0 +1,54 @@
+* ============================================================================
+* amp.spice : three-stage class-G amplifier
+* ============================================================================
+* The wire subcircuits at the end are estimates for the long nets. They go
+* once the drawn core replaces outstage and handover.
+
+.subckt amp SUM OUT AGND VPH VNH VPL VNL IB_S1 IB_DRV IB_HO ENA ENA_B
+
+* ----------------------------------------------------------------------------
+* Gain stages
+* ----------------------------------------------------------------------------
+xstage1   SUM AGND V1 IB_S1 ENA VPH VNH                        stage1
+xdriver   V1 GPLD GPHD GNLD GNHD SPL SPH SNL SNH ISU ISD IB_DRV
++         ENA ENA_B VPH VNH                                    driver
+
+* ----------------------------------------------------------------------------
+* Class-G output and handover
+* ----------------------------------------------------------------------------
+xout      GPL GPH GNL GNH OUTD ISU ISD VPH VNH VPL VNL         outstage
+xhandover OUT VSWP VSWN SPL SPH SNL SNH IB_HO ENA VPH VNH      handover
+xvswitch  VSWP VSWN VPL VNL AGND VNH                           vswitch
+
+* ----------------------------------------------------------------------------
+* Outer Miller capacitor
+* ----------------------------------------------------------------------------
+* 23.8 pF instead of 20 pF: 20 pF left 58 deg into 16 ohm at typical, too
+* close to the 55 deg limit for the fast and hot corner.
+xcm1      OUT V1 cap_cmim w=126e-6 l=126e-6 m=1
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+xwgpl     GPLD GPL VNH                                         amp_wire_gate
+xwgph     GPHD GPH VNH                                         amp_wire_gate
+xwgnl     GNLD GNL VNH                                         amp_wire_gate
+xwgnh     GNHD GNH VNH                                         amp_wire_gate
+xwout     OUTD OUT VNH                                         amp_wire_out
+
+.ends amp
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* 300 um of gate track from the driver to the output array (estimate)
+.subckt amp_wire_gate A B SUB
+r1  A B   30
+c1  B SUB 60f
+.ends amp_wire_gate
+
+* wide output bus from the device array to the pad (estimate)
+.subckt amp_wire_out A B SUB
+r1  A B   0.2
+c1  B SUB 300f
+.ends amp_wire_out

@@ -1,0 +1,91 @@
+# ============================================================================
+# test_bench_loop.py : loop bench post script
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from meas import bench_loop
+from meas.report import MeasureError
+
+F = np.logspace(0, 9, 721)
+
+
+def write_columns(path, x, columns):
+    rows = [" ".join(f"{value:.12e}" for pair in zip([xi] * len(columns), row) for value in pair)
+            for xi, row in zip(x, zip(*columns))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_run(folder, pole2, dc=(0.6, -2e-6, 0.4e-3, 0.0, -60e-6)):
+    # forward gain -K behind 200 ohm, Rf side 10 kohm, as in test_loop
+    s = 2j * np.pi * F
+    k = 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * pole2)))
+    z_out = 200.0
+    z_in = 1e4
+    denominator = k * z_in + z_out + z_in
+    v_out = -(k * z_in + z_out) / denominator
+    v_fb = z_in / denominator
+    i_probe = z_out / denominator
+    write_columns(folder / "loop_voltage.txt", F, [v_out.real, v_out.imag, v_fb.real, v_fb.imag])
+    write_columns(folder / "loop_current.txt", F, [i_probe.real, i_probe.imag])
+    write_columns(folder / "loop_dc.txt", [1.5], [[value] for value in dc])
+    return k * z_in / (z_out + z_in)
+
+
+def figures(capsys):
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line]
+    return {name: float(value) for name, value in lines}
+
+
+def test_margin_and_pair_current(tmp_path, monkeypatch, capsys):
+    expected = write_run(tmp_path, 5e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bench_loop.main()
+    found = figures(capsys)
+    from meas.loop import phase_margin
+    assert found["pm_deg"] == pytest.approx(phase_margin(F, expected)[0], abs=0.01)
+    # 0.6 V held, 60 uA into Rf: pull-down 0.4 mA is the smaller
+    assert found["iactive_ma"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_wider_second_pole_gives_more_margin(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path, 2e6)
+    bench_loop.main()
+    narrow = figures(capsys)["pm_deg"]
+    write_run(tmp_path, 2e7)
+    bench_loop.main()
+    assert figures(capsys)["pm_deg"] > narrow + 10
+
+
+@pytest.mark.parametrize("low_p, low_n, external, expected", [
+    (2e-6, 0.40e-3, 60e-6, 0.40e-3),     # high pMOS with low nMOS
+    (0.47e-3, 2e-6, -60e-6, 0.47e-3),    # low pMOS with high nMOS
+    (0.43e-3, 0.43e-3, 0.0, 0.43e-3),    # both low devices at idle
+    (2e-6, 0.30e-3, 37.5e-3, 0.30e-3),   # 16 ohm held at +0.6 V
+    (0.33e-3, 2e-6, -37.5e-3, 0.33e-3),  # 16 ohm held at -0.6 V
+])
+def test_conducting_pair_current(low_p, low_n, external, expected):
+    assert bench_loop.conducting_pair_current(low_p, low_n, external) == pytest.approx(expected)
+
+
+def test_backward_low_device_refused():
+    with pytest.raises(MeasureError):
+        bench_loop.conducting_pair_current(-24e-3, 2e-6, 28e-3)
+
+
+def test_missing_run_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, 5e6)
+    (tmp_path / "loop_current.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        bench_loop.main()
+
+
+def test_garbled_run_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, 5e6)
+    (tmp_path / "loop_dc.txt").write_text("1.5 0.6 1.5 garbled\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        bench_loop.main()
