@@ -89,9 +89,9 @@ gives the current of the conducting output pair at each hold point, 0.20 to
 at tt are 51% from the input pair, 20% from the resistors, 16% from the
 stage-1 sinks, 5% from the trim DAC and 9% from the rest. The system figures
 at ss_cold and ff_hot, and the 30 trim samples at tt, were taken on an
-earlier iteration of the amplifier, and the CI run repeats them. The last two rows are the project's own: a tone already playing when
-EN rises must not reach the load during the search, and the output must not
-step at enable. The step at enable is still open.
+earlier iteration of the amplifier, and the CI run repeats them. The last
+two rows are the project's own: a tone already playing when EN rises must not
+reach the load during the search, and the output must not step at enable. The step at enable is still open.
 
 THD+N is the transient THD over two 1 kHz cycles after 0.5 ms of settling,
 with the trim code applied as a pin, plus the output noise integrated from
