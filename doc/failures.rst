@@ -56,8 +56,8 @@ Fold-back at clipping (open)
    clipping yet.
 
 Output step at enable (open)
-   When ENA rises, OUT steps to +0.94 V at tt (0.67 V ss_cold, 1.26 V
-   ff_hot) for about 3 us and draws up to 39 mA from VPH into 32 ohm, while
+   When ENA rises, OUT steps by 0.66 V at tt (0.78 V ss_cold, 0.55 V
+   ff_hot) for about 3 us and draws tens of mA from VPH into 32 ohm, while
    the bias and the stage-1 output settle. The row ``enable_quiet`` holds it
    and stays pending.
 
