@@ -33,6 +33,10 @@ rckb  ckbs clkb 100
 
 xcmp  inp 0 clk clkb ena enab ibcmp q qb vph vnh comparator
 
+* next stage, as in the channel
+vdig  dvdd vnh {vdig}
+xlsd  qb cmp dvdd vnh lsdown
+
 .control
 set num_threads=1
 

@@ -22,11 +22,12 @@ xls   ena enah enahb dvdd vph vnh lsup
 * Bias, outputs into the rails
 * ----------------------------------------------------------------------------
 xbias enah enahb ibs1 ibdrv ibho ibcmp ibdac vph vnh 0 bias
-vs1   vph   ibs1  0
-vdrv  vph   ibdrv 0
-vho   vph   ibho  0
-vcmp  vph   ibcmp 0
-vdac  ibdac vnh   0
+* each output into the diode-connected input device of its consumer
+xd1   ibs1  ibs1  vph vph sg13_hv_pmos w=8u l=4u ng=1 m=1
+xd2   ibdrv ibdrv vph vph sg13_hv_pmos w=8u l=4u ng=1 m=1
+xd3   ibho  ibho  vph vph sg13_hv_pmos w=8u l=4u ng=1 m=1
+xd4   ibcmp ibcmp vph vph sg13_hv_pmos w=10u l=2u ng=1 m=1
+xd5   ibdac ibdac vnh vnh sg13_hv_nmos w=1u l=40u ng=1 m=1
 
 .control
 set num_threads=1
