@@ -2,12 +2,10 @@
 # bench_loop.py : phase margin and output pair current of the loop bench
 # ============================================================================
 
-import sys
-
 import numpy as np
 
 from meas.loop import phase_margin, tian
-from meas.report import MeasureError, emit, run_dir
+from meas.report import MeasureError, emit, run, run_dir
 from meas.wave import read_vectors
 
 
@@ -54,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"bench_loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "bench_loop")

@@ -3,10 +3,9 @@
 # ============================================================================
 
 import math
-import sys
 
 from meas.noise import integrate
-from meas.report import MeasureError, emit, run_dir
+from meas.report import MeasureError, emit, run, run_dir
 from meas.wave import read_vectors
 
 PREFIX = "onoise_total_"
@@ -99,8 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"bench_noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "bench_noise")

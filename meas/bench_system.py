@@ -2,11 +2,9 @@
 # bench_system.py : calibration, gain and idle power of hpdrv
 # ============================================================================
 
-import sys
-
 import numpy as np
 
-from meas.report import MeasureError, emit, run_dir
+from meas.report import MeasureError, emit, run, run_dir
 from meas.spectrum import gain
 from meas.wave import read_vectors
 
@@ -108,8 +106,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"bench_system: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "bench_system")

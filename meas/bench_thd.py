@@ -3,12 +3,11 @@
 # ============================================================================
 
 import os
-import sys
 
 import numpy as np
 
 from meas.noise import integrate, thdn_db
-from meas.report import MeasureError, emit, run_dir
+from meas.report import MeasureError, emit, run, run_dir
 from meas.spectrum import thd
 from meas.wave import read_vectors
 
@@ -50,8 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"bench_thd: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "bench_thd")

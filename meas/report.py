@@ -4,6 +4,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 
@@ -27,3 +28,12 @@ def emit(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number ({value})")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def run(main, name):
+    """Run a post script's main; a measurement error fails the run."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
