@@ -31,12 +31,14 @@ vd1     D1      0  {-vdd}
 vd0     D0      0  {-vdd}
 vmute   MUTE    0  {-vdd}
 vena    ENA     0  {dvdd}
+vdrive  DRIVE   0  {dvdd}
 vclk    CMPCLK  0  {-vdd}
 
 * ----------------------------------------------------------------------------
 * Channel, tone and load
 * ----------------------------------------------------------------------------
-xch     IN OUT 0 VPH VNH VPL VNL DVDD D5 D4 D3 D2 D1 D0 MUTE ENA CMPCLK CMP  channel
+xch     IN OUT 0 VPH VNH VPL VNL DVDD D5 D4 D3 D2 D1 D0 MUTE ENA DRIVE CMPCLK CMP
++       channel
 vsig    INS     0  dc 0 ac 1 sin(0 {amplitude} 1k)
 rsig    INS     IN 50
 rl      OUT     0  {rload}

@@ -9,6 +9,7 @@ module sequencer (
     input  logic       en,
     input  logic       cmp,
     output logic       ena,
+    output logic       drive,
     output logic       mute,
     output logic [5:0] code,
     output logic       cmp_clk,
@@ -17,10 +18,12 @@ module sequencer (
 
     localparam int WAIT_CYCLES = 96;
     localparam int BIT_CYCLES  = 8;
+    localparam int DRIVE_CYCLE = 72;
 
     localparam logic [6:0] WAIT_LAST   = 7'(WAIT_CYCLES - 1);
     localparam logic [6:0] BIT_LAST    = 7'(BIT_CYCLES - 1);
     localparam logic [6:0] PULSE_CYCLE = 7'(BIT_CYCLES - 2);
+    localparam logic [6:0] DRIVE_LAST  = 7'(DRIVE_CYCLE - 1);
 
     typedef enum logic [1:0] {
         START  = 2'd0,
@@ -58,6 +61,7 @@ module sequencer (
             count    <= '0;
             position <= 3'd5;
             ena      <= 1'b0;
+            drive    <= 1'b0;
             mute     <= 1'b1;
             code     <= 6'd32;
             cmp_clk  <= 1'b0;
@@ -70,7 +74,10 @@ module sequencer (
                     state <= WAIT;
                 end
 
+                // The output stage is released 24 cycles before the first
+                // trial, once the bias and stage 1 have settled.
                 WAIT: begin
+                    if (count == DRIVE_LAST) drive <= 1'b1;
                     if (count == WAIT_LAST) begin
                         count    <= '0;
                         position <= 3'd5;

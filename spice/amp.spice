@@ -1,24 +1,26 @@
 * ============================================================================
 * amp.spice : three-stage class-G amplifier
 * ============================================================================
-* The wire subcircuits at the end are estimates for the long nets. They go
-* once the drawn core replaces outstage and handover.
+* The gate tracks from the driver to the drawn output core are estimates,
+* because the driver is not drawn. The output bus inside the core comes with
+* its extraction, and the channel carries the one estimate from the core to
+* the pad.
 
-.subckt amp SUM OUT AGND VPH VNH VPL VNL IB_S1 IB_DRV IB_HO ENA ENA_B
+.subckt amp SUM OUT AGND VPH VNH VPL VNL IB_S1 IB_DRV IB_HO ENA ENA_B DRV DRV_B
 
 * ----------------------------------------------------------------------------
 * Gain stages
 * ----------------------------------------------------------------------------
 xstage1   SUM AGND V1 IB_S1 ENA VPH VNH                        stage1
 xdriver   V1 GPLD GPHD GNLD GNHD SPL SPH SNL SNH ISU ISD IB_DRV
-+         ENA ENA_B VPH VNH                                    driver
++         ENA ENA_B DRV DRV_B OUT VPL VNL VPH VNH              driver
 
 * ----------------------------------------------------------------------------
 * Class-G output and handover
 * ----------------------------------------------------------------------------
-xout      GPL GPH GNL GNH OUTD ISU ISD VPH VNH VPL VNL         outstage
+xout      GPL GPH GNL GNH OUT ISU ISD VPH VNH VPL VNL          outstage
 xhandover OUT VSWP VSWN SPL SPH SNL SNH IB_HO ENA VPH VNH      handover
-xvswitch  VSWP VSWN VPL VNL AGND VNH                           vswitch
+xvswitch  VSWP VSWN VPL VNL AGND VNH VPH ENA ENA_B         vswitch
 
 * ----------------------------------------------------------------------------
 * Outer Miller capacitor
@@ -34,7 +36,6 @@ xwgpl     GPLD GPL VNH                                         amp_wire_gate
 xwgph     GPHD GPH VNH                                         amp_wire_gate
 xwgnl     GNLD GNL VNH                                         amp_wire_gate
 xwgnh     GNHD GNH VNH                                         amp_wire_gate
-xwout     OUTD OUT VNH                                         amp_wire_out
 
 .ends amp
 
@@ -46,9 +47,3 @@ xwout     OUTD OUT VNH                                         amp_wire_out
 r1  A B   30
 c1  B SUB 60f
 .ends amp_wire_gate
-
-* wide output bus from the device array to the pad (estimate)
-.subckt amp_wire_out A B SUB
-r1  A B   0.2
-c1  B SUB 300f
-.ends amp_wire_out

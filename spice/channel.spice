@@ -11,7 +11,8 @@ ca     A SUB {c/2}
 cb     B SUB {c/2}
 .ends wireload
 
-.subckt channel IN OUT AGND VPH VNH VPL VNL DVDD D5 D4 D3 D2 D1 D0 MUTE ENA CMPCLK CMP
+.subckt channel IN OUT AGND VPH VNH VPL VNL DVDD D5 D4 D3 D2 D1 D0 MUTE ENA DRIVE
++ CMPCLK CMP
 
 * sequencer rail to the analog rails
 xls_d5    D5     C5    C5B    DVDD VPH VNH lsup
@@ -22,11 +23,13 @@ xls_d1    D1     C1    C1B    DVDD VPH VNH lsup
 xls_d0    D0     C0    C0B    DVDD VPH VNH lsup
 xls_mute  MUTE   MUTEH MUTEH_B DVDD VPH VNH lsup
 xls_ena   ENA    ENAH  ENAH_B DVDD VPH VNH lsup
+xls_drv   DRIVE  DRVH  DRVH_B DVDD VPH VNH lsup
 xls_clk   CMPCLK CKH   CKH_B  DVDD VPH VNH lsup
 
 * bias and amplifier
 xbias  ENAH ENAH_B IB_S1 IB_DRV IB_HO IB_CMP IB_DAC VPH VNH AGND bias
-xamp   SUM_A OUT_A AGND VPH VNH VPL VNL IB_S1 IB_DRV IB_HO ENAH ENAH_B amp
+xamp   SUM_A OUT_A AGND VPH VNH VPL VNL IB_S1 IB_DRV IB_HO ENAH ENAH_B DRVH DRVH_B
++       amp
 
 * gain network and trim into the summing node
 xfb    IN SUM OUT AGND MUTEH MUTEH_B VPH VNH fbnet
