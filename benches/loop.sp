@@ -1,13 +1,25 @@
 * loop gain at a DC hold point, two-injection probe at OUT
 * ============================================================================
-* loop.sp : loop gain and output pair current at a hold point
+* loop.sp : loop gain, pair current and closed-loop step
 * ============================================================================
 * The probe must sit between the amplifier output and Rf, which both lie
 * inside channel, so the deck builds the channel's analog path itself (bias,
 * amp, fbnet, trimdac at code 32, the same wire estimates) and opens the loop.
+*
+* With switchpoint = +1 or -1 the hold point moves by one switching point
+* (VSW = 2/3 VLV at the corner), where both output stages conduct. There the
+* handover's local positive loop can move the dominant pole into the right
+* half-plane, so the loop gain starts in antiphase. The post script then
+* prints the pole's frequency, checks that the phase turns counterclockwise
+* through it (the one encirclement that a single open-loop RHP pole needs)
+* and reads the margin at the crossover above it. The closed-loop step at
+* the end cross-checks the margin.
 
 .include $ROOT/spice/amp.spice
 .include $ROOT/spice/channel.spice
+
+.param switchpoint = 0
+.param vstep       = 5m
 
 * ----------------------------------------------------------------------------
 * Supplies and fixed levels
@@ -25,7 +37,8 @@ vmuteb  MUTE_B  0  {vdd}
 * Analog path of the channel, unmuted, code 32
 * ----------------------------------------------------------------------------
 xbias   ENA ENA_B IB_S1 IB_DRV IB_HO IB_CMP IB_DAC VPH VNH 0           bias
-xamp    SUM_A OUT_A 0 VPH VNH VPL VNL IB_S1 IB_DRV IB_HO ENA ENA_B    amp
+xamp    SUM_A OUT_A 0 VPH VNH VPL VNL IB_S1 IB_DRV IB_HO ENA ENA_B
++       ENA ENA_B                                                     amp
 xfb     IN SUM FB 0 MUTE MUTE_B VPH VNH                               fbnet
 xdac    SUM VPH VNH VNH VNH VNH VNH VNH VPH VPH VPH VPH VPH
 +       MUTE MUTE_B IB_DAC VPH VNH 0                                  trimdac
@@ -38,7 +51,12 @@ vcmp    IB_CMP  VPH  0
 * ----------------------------------------------------------------------------
 * Hold point, load and probe
 * ----------------------------------------------------------------------------
-vsig    INS     0    {-vhold}
+* OUT is held at vhold plus switchpoint times VSW (2/3 VLV). IN steps by 5 mV
+* at 1 us for the closed-loop check; the operating point and both AC runs see
+* the DC level only.
+vsig    INS     0    dc {-vhold - switchpoint * 2 * vlv / 3}
++       pulse({-vhold - switchpoint * 2 * vlv / 3}
++       {-vhold - switchpoint * 2 * vlv / 3 - vstep} 1u 5n 5n 1 2)
 rsig    INS     IN   50
 vload   OUT     OUTL 0
 rl      OUTL    0    {rload}
@@ -67,5 +85,9 @@ ac dec 40 1e-3 1e9
 let probe_re = -real(i(vprobe))
 let probe_im = -imag(i(vprobe))
 wrdata loop_current.txt probe_re probe_im
+
+* closed-loop step
+tran 2n 8u 0 2n
+wrdata loop_step.txt v(out)
 .endc
 .end

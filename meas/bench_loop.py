@@ -1,12 +1,18 @@
 # ============================================================================
-# bench_loop.py : phase margin and output pair current of the loop bench
+# bench_loop.py : loop margin, RHP pole, pair current and step
 # ============================================================================
 
 import numpy as np
 
-from meas.loop import phase_margin, tian
+from meas.loop import margin_with_pole, second_order_overshoot, step_overshoot, tian
 from meas.report import MeasureError, emit, run, run_dir
 from meas.wave import read_vectors
+
+# closed-loop step of the deck, gain Rf/(Rin + 50 ohm)
+VSTEP = 5e-3
+T_STEP = 1e-6
+STEP_GAIN = 1e4 / (1e4 + 50)
+SETTLE = 1e-6
 
 
 def conducting_pair_current(low_p_supply, low_n_supply, external):
@@ -39,16 +45,45 @@ def hold_point(folder):
         raise MeasureError("loop_dc.txt must hold one operating point")
     # source currents flow into the positive node; the probe runs from FB to OUT
     external = i_load[0] - i_probe[0]
-    return conducting_pair_current(-i_vpl[0], i_vnl[0], external)
+    return v_out[0], conducting_pair_current(-i_vpl[0], i_vnl[0], external)
+
+
+def closed_loop_step(folder, margin):
+    """Overshoot (fraction) of the 5 mV step, which must settle at its size."""
+    t, (v_out,) = read_vectors(folder / "loop_step.txt", 1)
+    overshoot, size = step_overshoot(t, v_out, T_STEP, SETTLE)
+    expected = VSTEP * STEP_GAIN
+    if abs(size / expected - 1) > 0.1:
+        raise MeasureError(f"the step moved OUT by {size * 1e3:.3g} mV, not {expected * 1e3:.3g} mV, "
+                           "so the loop rings or the operating point was not settled")
+
+    # The two-pole figure is only a guide for a three-stage loop, so it is
+    # printed beside the overshoot and not judged.
+    guide = second_order_overshoot(margin) if margin < 90 else 0.0
+    print(f"step overshoot {overshoot * 100:.3g} %, {guide * 100:.3g} % for two poles at this margin")
+    return overshoot
 
 
 def main():
     folder = run_dir()
     f, gain = loop_gain(folder)
-    margin, crossing = phase_margin(f, gain)
-    print(f"unity loop gain at {crossing / 1e6:.3g} MHz")
+
+    # At +/-VSW the dominant pole lies in the right half-plane: its frequency
+    # is printed and the margin is read above it, as margin_with_pole says.
+    margin, crossing, pole = margin_with_pole(f, gain)
+    v_out, current = hold_point(folder)
+
+    print(f"hold point {v_out:.4g} V, unity loop gain at {crossing / 1e6:.3g} MHz")
+    if pole > 0:
+        print(f"right-half-plane pole at {pole:.3g} Hz, margin read above it")
+    else:
+        print("no right-half-plane pole")
+    overshoot = closed_loop_step(folder, margin)
+
     emit("pm_deg", margin)
-    emit("iactive_ma", hold_point(folder) * 1e3)
+    emit("rhp_pole_hz", pole)
+    emit("iactive_ma", current * 1e3)
+    emit("overshoot_pct", overshoot * 100)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ============================================================================
-# loop.py : loop gain from a two-injection probe, phase margin
+# loop.py : loop gain, phase margin and right-half-plane pole
 # ============================================================================
 
 import numpy as np
@@ -43,15 +43,128 @@ def phase_margin(f, loop_gain):
     if abs(np.angle(loop_gain[0], deg=True)) > 90:
         raise MeasureError("loop gain starts in antiphase: probe or sign swapped")
 
+    crossing, phase_at = unity_crossing(f, magnitude, phase)
+    return 180.0 + phase_at, crossing
+
+
+def first_below_one(magnitude):
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0:
         raise MeasureError("loop gain never falls below one")
-    k = below[0]
+    return below[0]
+
+
+def unity_crossing(f, magnitude, phase):
+    """Frequency and phase where the loop gain first falls through one."""
+    k = first_below_one(magnitude)
 
     # log-log interpolation of the crossing
     x0, x1 = np.log10(f[k - 1]), np.log10(f[k])
     y0, y1 = np.log10(magnitude[k - 1]), np.log10(magnitude[k])
     share = y0 / (y0 - y1)
     crossing = 10 ** (x0 + share * (x1 - x0))
-    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180.0 + phase_at, crossing
+    return crossing, phase[k - 1] + share * (phase[k] - phase[k - 1])
+
+
+def dominant_pole(f, loop_gain, f_top):
+    """Dominant pole (Hz, negative in the left half-plane) of a loop gain.
+
+    Fits 1/T = c0 + c1*s below f_top, each point weighted by |T| so that the
+    flat band and the roll-off count alike. A right-half-plane pole comes out
+    positive.
+    """
+    f = np.asarray(f, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    band = f <= f_top
+    if np.count_nonzero(band) < 4:
+        raise MeasureError(f"fewer than four points below {f_top:g} Hz for the pole fit")
+
+    s = 2j * np.pi * f[band]
+    weight = np.abs(loop_gain[band])
+    rows = np.column_stack([np.ones_like(s), s]) * weight[:, None]
+    rhs = weight / loop_gain[band]
+    stacked = np.vstack([rows.real, rows.imag])
+    (c0, c1), *_ = np.linalg.lstsq(stacked, np.concatenate([rhs.real, rhs.imag]), rcond=None)
+    if c1 == 0:
+        raise MeasureError("the loop gain shows no pole below the crossover")
+    # the pole sits at s = -c0/c1, so a positive ratio is a right-half-plane pole
+    return float(-c0 / c1 / (2 * np.pi))
+
+
+def margin_with_pole(f, loop_gain):
+    """Phase margin (deg), unity-gain frequency and right-half-plane pole (Hz, 0 if none).
+
+    Where the dominant pole lies in the right half-plane the loop gain starts
+    in antiphase. Such a loop is stable when the phase turns counterclockwise
+    from -180 deg towards -90 deg above the pole, because that gives the one
+    encirclement of -1 that a single open-loop RHP pole needs. The margin is
+    then read at the crossover as for an ordinary loop, with the phase
+    continued from -180 deg. A start in antiphase without an RHP pole, or a
+    clockwise turn, is refused.
+    """
+    f = np.asarray(f, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if f.shape != loop_gain.shape:
+        raise MeasureError("frequency and loop gain differ in length")
+    strictly_increasing(f, "frequency")
+    if abs(np.angle(loop_gain[0], deg=True)) <= 90:
+        margin, crossing = phase_margin(f, loop_gain)
+        return margin, crossing, 0.0
+
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the first frequency")
+    band_top = f[first_below_one(magnitude)] / 100
+    pole = dominant_pole(f, loop_gain, band_top)
+    if pole <= 0:
+        raise MeasureError("loop gain starts in antiphase with no right-half-plane pole: probe or sign swapped")
+    if f[0] > pole / 3:
+        raise MeasureError(f"the sweep starts at {f[0]:g} Hz, too close to the RHP pole at {pole:.3g} Hz")
+
+    start = np.angle(loop_gain[0], deg=True)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase += (start - 360 if start > 0 else start) - phase[0]
+    above = np.interp(min(10 * pole, band_top), f, phase)
+    if above < -135:
+        raise MeasureError(f"phase reaches {above:.0f} deg above the RHP pole, a clockwise turn, so the closed loop is unstable")
+
+    crossing, phase_at = unity_crossing(f, magnitude, phase)
+    return 180.0 + phase_at, crossing, pole
+
+
+def second_order_overshoot(margin):
+    """Step overshoot (fraction) of a two-pole loop with this phase margin (deg)."""
+    if not 0 < margin < 90:
+        raise MeasureError(f"no two-pole loop has a margin of {margin:.1f} deg")
+    # T = K/(s*(1 + s/p2)) has tan(PM) = p2/wc and K = wc*sqrt(1 + (wc/p2)^2)
+    ratio = np.tan(np.radians(margin))
+    unity = np.sqrt(1 + 1 / ratio**2)
+    damping = 0.5 * np.sqrt(ratio / unity)
+    if damping >= 1:
+        return 0.0
+    return float(np.exp(-np.pi * damping / np.sqrt(1 - damping**2)))
+
+
+def step_overshoot(t, v, t_step, settle):
+    """Overshoot (fraction) and size (V) of a step response.
+
+    The level before the step is the mean of the half step-time before it, the
+    final level the mean of the last `settle` seconds.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape:
+        raise MeasureError("time and voltage differ in length")
+    strictly_increasing(t, "time")
+    before = (t >= t_step / 2) & (t < t_step)
+    final = t >= t[-1] - settle
+    after = t > t_step
+    if not np.any(before) or not np.any(final) or np.any(final & ~after):
+        raise MeasureError("the run does not cover the level before and after the step")
+
+    start = v[before].mean()
+    size = v[final].mean() - start
+    if size == 0:
+        raise MeasureError("the output does not move at the step")
+    peak = np.max((v[after] - start) / size)
+    return float(max(peak - 1, 0.0)), float(size)

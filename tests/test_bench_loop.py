@@ -2,13 +2,16 @@
 # test_bench_loop.py : loop bench post script
 # ============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from meas import bench_loop
 from meas.report import MeasureError
 
-F = np.logspace(0, 9, 721)
+F = np.logspace(-3, 9, 481)
+T = np.linspace(0, 8e-6, 4001)
 
 
 def write_columns(path, x, columns):
@@ -17,10 +20,21 @@ def write_columns(path, x, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
-def write_run(folder, pole2, dc=(0.6, -2e-6, 0.4e-3, 0.0, -60e-6)):
+def write_step(folder, size=5e-3 * 1e4 / 10050, damping=0.7, level=0.4):
+    w = 2 * np.pi * 1e6
+    wd = w * np.sqrt(1 - damping**2)
+    x = np.clip(T - 1e-6, 0, None)
+    v = level + size * (1 - np.exp(-damping * w * x) * (np.cos(wd * x) + damping * w / wd * np.sin(wd * x)))
+    write_columns(folder / "loop_step.txt", T, [v])
+
+
+def write_run(folder, pole2, dc=(0.6, -2e-6, 0.4e-3, 0.0, -60e-6), rhp=False):
     # forward gain -K behind 200 ohm, Rf side 10 kohm, as in test_loop
     s = 2j * np.pi * F
-    k = 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * pole2)))
+    if rhp:
+        k = -1e5 / ((1 - s / (2 * np.pi * 40)) * (1 + s / (2 * np.pi * pole2)))
+    else:
+        k = 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * pole2)))
     z_out = 200.0
     z_in = 1e4
     denominator = k * z_in + z_out + z_in
@@ -30,6 +44,7 @@ def write_run(folder, pole2, dc=(0.6, -2e-6, 0.4e-3, 0.0, -60e-6)):
     write_columns(folder / "loop_voltage.txt", F, [v_out.real, v_out.imag, v_fb.real, v_fb.imag])
     write_columns(folder / "loop_current.txt", F, [i_probe.real, i_probe.imag])
     write_columns(folder / "loop_dc.txt", [1.5], [[value] for value in dc])
+    write_step(folder)
     return k * z_in / (z_out + z_in)
 
 
@@ -45,8 +60,54 @@ def test_margin_and_pair_current(tmp_path, monkeypatch, capsys):
     found = figures(capsys)
     from meas.loop import phase_margin
     assert found["pm_deg"] == pytest.approx(phase_margin(F, expected)[0], abs=0.01)
+    assert found["rhp_pole_hz"] == 0
     # 0.6 V held, 60 uA into Rf: pull-down 0.4 mA is the smaller
     assert found["iactive_ma"] == pytest.approx(0.4, rel=1e-6)
+    # damping 0.7 overshoots by 4.6 %
+    assert found["overshoot_pct"] == pytest.approx(4.6, abs=0.1)
+
+
+def test_rhp_pole_stated(tmp_path, monkeypatch, capsys):
+    expected = write_run(tmp_path, 8e6, rhp=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bench_loop.main()
+    found = figures(capsys)
+    from meas.loop import margin_with_pole
+    margin, _, pole = margin_with_pole(F, expected)
+    assert found["pm_deg"] == pytest.approx(margin, abs=0.01)
+    assert 55 < found["pm_deg"] < 75
+    assert found["rhp_pole_hz"] == pytest.approx(40, rel=0.02)
+
+
+def test_overshoot_orders_two_steps(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    found = []
+    for damping in (0.2, 0.7):
+        write_run(tmp_path, 2e7)
+        write_step(tmp_path, damping=damping)
+        bench_loop.main()
+        found.append(figures(capsys)["overshoot_pct"])
+    # 0.2 damping rings by 52.7 %
+    assert found[0] == pytest.approx(52.7, abs=0.3)
+    assert found[0] > found[1] + 40
+
+
+def test_unsettled_step_refused(tmp_path, monkeypatch):
+    # still rising at the end of the run, as after an unsettled operating point
+    write_run(tmp_path, 2e7)
+    v = 0.4 + 2e3 * np.clip(T - 1e-6, 0, None)
+    write_columns(tmp_path / "loop_step.txt", T, [v])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        bench_loop.main()
+
+
+def test_step_of_wrong_size_refused(tmp_path, monkeypatch):
+    write_run(tmp_path, 2e7)
+    write_step(tmp_path, size=-5e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        bench_loop.main()
 
 
 def test_wider_second_pole_gives_more_margin(tmp_path, monkeypatch, capsys):
@@ -75,9 +136,10 @@ def test_backward_low_device_refused():
         bench_loop.conducting_pair_current(-24e-3, 2e-6, 28e-3)
 
 
-def test_missing_run_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", ["loop_current.txt", "loop_step.txt"])
+def test_missing_run_fails(tmp_path, monkeypatch, name):
     write_run(tmp_path, 5e6)
-    (tmp_path / "loop_current.txt").unlink()
+    (tmp_path / name).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         bench_loop.main()
@@ -89,3 +151,15 @@ def test_garbled_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         bench_loop.main()
+
+
+def test_recorded_run_at_switching_point(monkeypatch, capsys):
+    # schematic run at tt, 16 ohm, OUT held at +VSW; the first cut's netlists
+    folder = Path(__file__).parent / "cases" / "loop_vsw_16ohm"
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    bench_loop.main()
+    found = figures(capsys)
+    assert found["pm_deg"] == pytest.approx(68.54, abs=0.05)
+    assert found["rhp_pole_hz"] == pytest.approx(42.2, rel=0.02)
+    assert found["overshoot_pct"] == pytest.approx(1.47, abs=0.05)
+    assert found["iactive_ma"] == pytest.approx(0.216, rel=0.01)

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from meas.loop import phase_margin, tian
+from meas.loop import (dominant_pole, margin_with_pole, phase_margin, second_order_overshoot,
+                       step_overshoot, tian)
 from meas.report import MeasureError
 
 F = np.logspace(0, 9, 2000)
@@ -61,3 +62,93 @@ def test_tian_recovers_return_ratio():
     assert np.allclose(tian(v_out_1, v_fb_1, i_probe_2), expected, rtol=1e-9)
     # voltage injection alone reads high where z_out is not small
     assert not np.allclose(-v_out_1 / v_fb_1, expected, rtol=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Right-half-plane pole at the handover
+# ----------------------------------------------------------------------------
+FRHP = np.logspace(-3, 9, 2000)
+
+
+def rhp_loop(f, gain, pole, pole2):
+    # the sign flips at DC and the dominant pole sits in the right half-plane
+    s = 2j * np.pi * f
+    return -gain / ((1 - s / (2 * np.pi * pole)) * (1 + s / (2 * np.pi * pole2)))
+
+
+def rhp_margin(gain, pole, pole2):
+    crossing = brentq(lambda f: abs(rhp_loop(f, gain, pole, pole2)) - 1, 10 * pole, 1e10)
+    phase = -180 + np.degrees(np.arctan(crossing / pole) - np.arctan(crossing / pole2))
+    return 180 + phase, crossing
+
+
+@pytest.mark.parametrize("pole", [0.3, 40.0])
+def test_dominant_pole_sign_and_size(pole):
+    assert dominant_pole(FRHP, two_pole(FRHP, 1e5, pole, 2e6), 1e4) == pytest.approx(-pole, rel=0.01)
+    assert dominant_pole(FRHP, rhp_loop(FRHP, 1e5, pole, 2e6), 1e4) == pytest.approx(pole, rel=0.01)
+
+
+@pytest.mark.parametrize("gain, pole, pole2", [(1e6, 0.3, 1e6), (1e5, 40.0, 8e6)])
+def test_margin_above_rhp_pole(gain, pole, pole2):
+    margin, crossing, found = margin_with_pole(FRHP, rhp_loop(FRHP, gain, pole, pole2))
+    expected, expected_crossing = rhp_margin(gain, pole, pole2)
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+    assert found == pytest.approx(pole, rel=0.01)
+
+
+def test_rhp_margin_orders_two_loops():
+    wide = margin_with_pole(FRHP, rhp_loop(FRHP, 1e5, 40, 8e6))[0]
+    narrow = margin_with_pole(FRHP, rhp_loop(FRHP, 1e5, 40, 2e6))[0]
+    assert wide > narrow + 10
+
+
+def test_ordinary_loop_keeps_its_margin():
+    gain = two_pole(F, 1e4, 100, 2e6)
+    margin, crossing, found = margin_with_pole(F, gain)
+    assert (margin, crossing) == phase_margin(F, gain)
+    assert found == 0
+
+
+def test_antiphase_without_rhp_pole_refused():
+    with pytest.raises(MeasureError):
+        margin_with_pole(F, -two_pole(F, 1e4, 100, 2e6))
+
+
+def test_clockwise_turn_refused():
+    # the mirror image turns clockwise round the RHP pole: unstable
+    with pytest.raises(MeasureError):
+        margin_with_pole(FRHP, np.conj(rhp_loop(FRHP, 1e5, 40, 8e6)))
+
+
+# ----------------------------------------------------------------------------
+# Step overshoot
+# ----------------------------------------------------------------------------
+def test_two_pole_overshoot():
+    # 45 deg: damping 0.420, 23.3 % overshoot
+    assert second_order_overshoot(45) == pytest.approx(0.233, abs=0.002)
+    assert second_order_overshoot(45) > second_order_overshoot(60) > second_order_overshoot(70)
+    assert second_order_overshoot(80) == 0
+
+
+def second_order_step(t, t_step, size, damping, f_natural):
+    w = 2 * np.pi * f_natural
+    wd = w * np.sqrt(1 - damping**2)
+    x = np.clip(t - t_step, 0, None)
+    shape = 1 - np.exp(-damping * w * x) * (np.cos(wd * x) + damping * w / wd * np.sin(wd * x))
+    return 0.4 + size * shape
+
+
+@pytest.mark.parametrize("size", [5e-3, -5e-3])
+def test_step_overshoot_either_way(size):
+    t = np.linspace(0, 8e-6, 8001)
+    v = second_order_step(t, 1e-6, size, 0.5, 1e6)
+    overshoot, found = step_overshoot(t, v, 1e-6, 1e-6)
+    assert overshoot == pytest.approx(np.exp(-np.pi * 0.5 / np.sqrt(0.75)), abs=0.003)
+    assert found == pytest.approx(size, rel=1e-3)
+
+
+def test_step_outside_run_refused():
+    t = np.linspace(0, 8e-6, 801)
+    with pytest.raises(MeasureError):
+        step_overshoot(t, second_order_step(t, 1e-6, 5e-3, 0.5, 1e6), 7.5e-6, 1e-6)
