@@ -1,0 +1,123 @@
+# ============================================================================
+# clip.py : reverse rail current, fold-back and swing at clipping
+# ============================================================================
+
+import numpy as np
+
+from meas.report import MeasureError
+
+# The summing node pulls IN by 0.5 % of its own excursion through the 50 ohm
+# source. A dip of |IN| below this size does not end a rising stretch, to
+# avoid splitting a stretch at its own fold-back.
+DIP = 2e-3
+
+
+def reverse_current(i_vpl, i_vnl):
+    """Largest current pushed back into VPL or drawn out of VNL, in A.
+
+    ngspice counts the current of a voltage source as positive when it flows
+    from the positive node through the source to the negative node. A
+    supplying VPL therefore reads negative and a sinking VNL positive, and the
+    reverse currents are +i(vpl) into VPL and -i(vnl) out of VNL. Normal
+    conduction gives 0.
+    """
+    i_vpl = np.asarray(i_vpl, dtype=float)
+    i_vnl = np.asarray(i_vnl, dtype=float)
+    if i_vpl.size == 0 or i_vpl.shape != i_vnl.shape:
+        raise MeasureError("rail currents are empty or of unequal length")
+    return max(0.0, float(np.max(i_vpl)), float(np.max(-i_vnl)))
+
+
+def half_waves(v_in):
+    """(start, stop) index ranges over which IN keeps one sign."""
+    sign = np.sign(np.asarray(v_in, dtype=float))
+    edges = np.nonzero(sign[1:] != sign[:-1])[0] + 1
+    bounds = np.concatenate(([0], edges, [len(sign)]))
+    return [(int(a), int(b)) for a, b in zip(bounds[:-1], bounds[1:]) if sign[a] != 0]
+
+
+def rising_stretches(v_in, dip=DIP):
+    """(start, stop) index ranges over which |IN| rises, stop past the peak.
+
+    Each half-wave is walked from its start. A stretch ends at its running
+    peak once |IN| falls more than `dip` below it, and the next one starts at
+    the lowest |IN| before it rises by more than `dip` again.
+    """
+    magnitude = np.abs(np.asarray(v_in, dtype=float))
+    stretches = []
+    for first, last in half_waves(v_in):
+        start = first
+        while start < last:
+            peak = start
+            index = start + 1
+            while index < last and magnitude[index] >= magnitude[peak] - dip:
+                if magnitude[index] >= magnitude[peak]:
+                    peak = index
+                index += 1
+            stretches.append((start, peak + 1))
+
+            if index >= last:
+                break
+            low = index
+            while index < last and magnitude[index] <= magnitude[low] + dip:
+                if magnitude[index] < magnitude[low]:
+                    low = index
+                index += 1
+            if index >= last:
+                break
+            start = low
+    return stretches
+
+
+def foldback(v_in, v_out, dip=DIP):
+    """Largest fall of |OUT| below its running peak while |IN| rises, in V."""
+    v_in = np.asarray(v_in, dtype=float)
+    magnitude = np.abs(np.asarray(v_out, dtype=float))
+    if v_in.size < 2 or v_in.shape != magnitude.shape:
+        raise MeasureError("IN and OUT are too short or of unequal length")
+
+    worst = 0.0
+    for start, stop in rising_stretches(v_in, dip):
+        segment = magnitude[start:stop]
+        worst = max(worst, float(np.max(np.maximum.accumulate(segment) - segment)))
+    return worst
+
+
+def tracking_swing(v_in, v_out, band=0.01, floor=0.1, dip=DIP):
+    """Largest |OUT| while OUT = -IN within `band`, the smaller polarity, in V.
+
+    Only rising stretches count. Below |IN| = `floor` the output offset would
+    dominate the relative error, so those points always count as following.
+    The band edge is interpolated between the last point inside and the first
+    outside. A stretch that never leaves the band gives its largest |OUT|.
+    """
+    v_in = np.asarray(v_in, dtype=float)
+    v_out = np.asarray(v_out, dtype=float)
+    if v_in.size < 2 or v_in.shape != v_out.shape:
+        raise MeasureError("IN and OUT are too short or of unequal length")
+
+    # error beyond the band, positive outside
+    excess = np.abs(v_out + v_in) - band * np.abs(v_in)
+    excess[np.abs(v_in) < floor] = -np.inf
+    magnitude = np.abs(v_out)
+
+    swings = {1.0: [], -1.0: []}
+    for start, stop in rising_stretches(v_in, dip):
+        if np.max(np.abs(v_in[start:stop])) < floor:
+            continue
+        outside = np.nonzero(excess[start:stop] > 0)[0]
+        if len(outside) == 0:
+            swing = float(np.max(magnitude[start:stop]))
+        else:
+            edge = start + int(outside[0])
+            swing = float(np.max(magnitude[start:edge])) if edge > start else 0.0
+            if edge > start and np.isfinite(excess[edge - 1]):
+                share = -excess[edge - 1] / (excess[edge] - excess[edge - 1])
+                crossing = magnitude[edge - 1] + share * (magnitude[edge] - magnitude[edge - 1])
+                swing = max(swing, float(crossing))
+        swings[float(np.sign(v_in[start]))].append(swing)
+
+    for polarity, found in swings.items():
+        if not found:
+            raise MeasureError(f"IN never reaches {'+' if polarity > 0 else '-'}{floor:g} V")
+    return min(min(found) for found in swings.values())
