@@ -8,9 +8,9 @@ DRAWN    := $(basename $(notdir $(filter-out %/schematic.py,$(wildcard xschem/dr
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON   ?= python3
 
-.PHONY: all setup schematics netlists rtl main test clean
+.PHONY: all setup schematics netlists rtl layout main test clean
 
-all: schematics netlists rtl
+all: schematics netlists rtl layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -43,6 +43,19 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/outstage.gds
+
+build/layout/outstage.gds: layout/core.py
+	@mkdir -p build/layout
+	klayout -zz -r layout/core.py
+	@test -s $@ && test -s build/layout/handover.gds
 
 # ----------------------------------------------------------------------------
 # Checks

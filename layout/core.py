@@ -1,0 +1,668 @@
+# ============================================================================
+# core.py : outstage and handover layout, writes doc/core_layout.png
+# ============================================================================
+
+import os
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT_DIR = os.path.join(ROOT, "build", "layout")
+PNG = os.path.join(ROOT, "doc", "core_layout.png")
+
+# ----------------------------------------------------------------------------
+# Device table
+# ----------------------------------------------------------------------------
+# name: kind, w (um), l (um), fingers, drain, gate, source
+# Sizes follow the netlists in build/xschem, which LVS holds the drawing to.
+HANDOVER = {
+    "MB1":  ("p",  8.0, 4.0,  1, "IB",  "IB",   "VPH"),
+    "MEN":  ("p",  1.0, 0.45, 1, "IB",  "ENA",  "VPH"),
+    "MTP":  ("p", 16.0, 4.0,  2, "TP",  "IB",   "VPH"),
+    "MHP1": ("p", 80.0, 1.0,  4, "XH",  "OUT",  "TP"),
+    "MHP2": ("p", 80.0, 1.0,  4, "XL",  "VSWP", "TP"),
+    "MKH":  ("n",  1.6, 8.0,  1, "XH",  "BN",   "VNH"),
+    "MKL":  ("n",  1.6, 8.0,  1, "XL",  "BN",   "VNH"),
+    "MPH":  ("p",  8.0, 2.0,  1, "SPH", "VNH",  "XH"),
+    "MPL":  ("p",  8.0, 2.0,  1, "SPL", "VNH",  "XL"),
+    "MB2":  ("p",  8.0, 4.0,  1, "BN",  "IB",   "VPH"),
+    "MB3":  ("n",  4.0, 8.0,  1, "BN",  "BN",   "VNH"),
+    "MTN":  ("n",  8.0, 8.0,  2, "TN",  "BN",   "VNH"),
+    "MHN1": ("n", 80.0, 1.0,  4, "YH",  "OUT",  "TN"),
+    "MHN2": ("n", 80.0, 1.0,  4, "YL",  "VSWN", "TN"),
+    "MQH":  ("p",  3.2, 4.0,  1, "YH",  "IB",   "VPH"),
+    "MQL":  ("p",  3.2, 4.0,  1, "YL",  "IB",   "VPH"),
+    "MNH":  ("n",  8.0, 2.0,  1, "SNH", "VPH",  "YH"),
+    "MNL":  ("n",  8.0, 2.0,  1, "SNL", "VPH",  "YL"),
+}
+
+OUTSTAGE = {
+    "MPL":  ("p", 1160.0, 0.45, 58, "OUT", "GPL", "VPL"),
+    "MPH":  ("p", 600.0, 0.45, 30, "OUT", "GPH", "VPH"),
+    "MNL":  ("n", 270.0, 0.45, 18, "OUT", "GNL", "VNL"),
+    "MNH":  ("n", 180.0, 0.45, 12, "OUT", "GNH", "VNH"),
+    "MRPL": ("p",   5.8, 0.45,  1, "ISU", "GPL", "VPL"),
+    "MRPH": ("p",   3.0, 0.45,  1, "ISU", "GPH", "VPH"),
+    "MRNL": ("n",  1.35, 0.45,  1, "ISD", "GNL", "VNL"),
+    "MRNH": ("n",   0.9, 0.45,  1, "ISD", "GNH", "VNH"),
+    "MKU":  ("p",  20.0, 0.45,  1, "VNH", "VNL", "ISU"),
+    "MKD":  ("n",  20.0, 0.45,  1, "VPH", "VPL", "ISD"),
+}
+
+# name: w, l (um), first and second node
+RESISTORS = {
+    "RZPL": (1.0, 1.7, "GPL", "ZPL"),
+    "RZPH": (1.0, 1.7, "GPH", "ZPH"),
+    "RZNL": (1.0, 1.7, "GNL", "ZNL"),
+    "RZNH": (1.0, 1.7, "GNH", "ZNH"),
+}
+
+# name: w, l (um), top plate, bottom plate
+CAPACITORS = {
+    "CPL": (36.5, 36.5, "ZPL", "OUT"),
+    "CPH": (36.5, 36.5, "ZPH", "OUT"),
+    "CNL": (36.5, 36.5, "ZNL", "OUT"),
+    "CNH": (36.5, 36.5, "ZNH", "OUT"),
+}
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+LAYERS = {
+    "Activ":     (1, 0),   "GatPoly":   (5, 0),   "Cont":      (6, 0),
+    "Metal1":    (8, 0),   "Via1":      (19, 0),  "Metal2":    (10, 0),
+    "Via2":      (29, 0),  "Metal3":    (30, 0),  "Via3":      (49, 0),
+    "Metal4":    (50, 0),  "Via4":      (66, 0),  "Metal5":    (67, 0),
+    "TopVia1":   (125, 0), "TopMetal1": (126, 0), "NWell":     (31, 0),
+    "ThickGateOx": (44, 0),
+}
+TEXT_DATATYPE = 25
+
+VIA    = 0.19    # Via1 to Via4 side
+VIA_SP = 0.22
+CNT    = 0.16
+CNT_SP = 0.18
+STRIPE = 0.29    # widened source and drain stripe, Metal1 and Metal2
+TRACK  = 0.40    # signal track width
+PITCH  = 0.80    # signal track pitch
+GATE_PITCH = 0.70
+TAP    = 1.0     # guard ring bar width
+
+# Design current density on each of Metal2 to Metal5, mA per um of width.
+# Buses of the output stage are Metal3 and Metal4 in parallel.
+DENSITY = 1.0
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# ----------------------------------------------------------------------------
+# Drawing primitives
+# ----------------------------------------------------------------------------
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*value) for key, value in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(pya.DBox(x1, y1, x2, y2))
+
+    def cuts(self, layer, x1, y1, x2, y2, size=VIA, space=VIA_SP):
+        """Fills a box with a centred array of square cuts."""
+        count_x = max(1, int((x2 - x1 - size) / (size + space) + 1e-6) + 1)
+        count_y = max(1, int((y2 - y1 - size) / (size + space) + 1e-6) + 1)
+        start_x = (x1 + x2) / 2 - (count_x * size + (count_x - 1) * space) / 2
+        start_y = (y1 + y2) / 2 - (count_y * size + (count_y - 1) * space) / 2
+        for i in range(count_x):
+            for j in range(count_y):
+                x = snap(start_x + i * (size + space))
+                y = snap(start_y + j * (size + space))
+                self.box(layer, x, y, x + size, y + size)
+
+    def label(self, layer, x, y, text):
+        layer_index = self.layout.layer(LAYERS[layer][0], TEXT_DATATYPE)
+        self.cell.shapes(layer_index).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+    def pcell(self, name, params, x, y):
+        device = self.layout.create_cell(name, "SG13_dev", params)
+        if device is None:
+            sys.exit(f"core.py: no PCell {name} in SG13_dev")
+        self.cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+VIA_STEPS = [("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"),
+             ("Metal3", "Via3", "Metal4"), ("Metal4", "Via4", "Metal5")]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+def stack(canvas, bottom, top, x1, y1, x2, y2, space=VIA_SP):
+    """Vias filling a box from one metal to another, with the metals between."""
+    low, high = METALS.index(bottom), METALS.index(top)
+    for lower, via, upper in VIA_STEPS[low:high]:
+        canvas.box(lower, x1, y1, x2, y2)
+        canvas.box(upper, x1, y1, x2, y2)
+        canvas.cuts(via, x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05, VIA, space)
+
+
+# ----------------------------------------------------------------------------
+# Finger arrays
+# ----------------------------------------------------------------------------
+def single(table, name):
+    kind, w, l, ng, drain, gate, source = table[name]
+    stripes = [source if k % 2 == 0 else drain for k in range(ng + 1)]
+    return kind, w / ng, l, [gate] * ng, stripes
+
+
+def centroid(table, first, second, dummy_gate):
+    """Two devices in units of two fingers around a shared drain, ABBA, with
+    a dummy finger at each end. A dummy has all three terminals on the common
+    source, since LVS drops only a fully shorted device."""
+    kind, w, l, ng, drain_a, gate_a, source = table[first]
+    kind_b, w_b, l_b, ng_b, drain_b, gate_b, source_b = table[second]
+    if (kind, w, l, ng, source) != (kind_b, w_b, l_b, ng_b, source_b) or ng % 2:
+        sys.exit(f"core.py: {first} and {second} are not an even matched pair")
+    units = []
+    for k in range(ng // 2):
+        pair = [(drain_a, gate_a), (drain_b, gate_b)]
+        units += pair if k % 2 == 0 else pair[::-1]
+    gates, stripes = [dummy_gate], [source, source]
+    for drain, gate in units:
+        gates += [gate, gate]
+        stripes += [drain, source]
+    gates.append(dummy_gate)
+    stripes.append(source)
+    return kind, w / ng, l, gates, stripes
+
+
+class Array:
+    """One multi-finger PCell; every stripe is widened and carried on Metal2."""
+
+    def __init__(self, canvas, group, x, y):
+        kind, finger, length, gates, stripes = group
+
+        # geometry of the kit's nmosHV and pmosHV: stripe at 0.15 um, gate at
+        # 0.34 um, finger pitch L + 0.38 um
+        pitch = length + 0.38
+        self.kind, self.finger, self.length = kind, finger, length
+        self.left, self.bottom = x, y
+        self.right = x + len(gates) * pitch + 0.30
+        self.top = y + finger
+
+        # a stripe may widen to this where its neighbours run the other way
+        self.wide = 2 * pitch - 0.45
+        self.gates = [(net, x + 0.34 + k * pitch + length / 2) for k, net in enumerate(gates)]
+        self.stripes = [(net, x + 0.15 + k * pitch) for k, net in enumerate(stripes)]
+        name = "nmosHV" if kind == "n" else "pmosHV"
+        canvas.pcell(name, {"w": f"{snap(finger * len(gates)):.3f}u", "l": f"{length:.3f}u",
+                            "ng": len(gates)}, x, y)
+        for net, xc in self.stripes:
+            for metal in ("Metal1", "Metal2"):
+                canvas.box(metal, xc - STRIPE / 2, y, xc + STRIPE / 2, self.top)
+            canvas.cuts("Via1", xc - VIA / 2, y + 0.06, xc + VIA / 2, self.top - 0.06)
+
+
+def place_row(canvas, groups, x, y, gap, top=False):
+    """Arrays left to right, bottoms on y, or tops on y where top is set."""
+    arrays = []
+    for group in groups:
+        array = Array(canvas, group, x, y - group[1] if top else y)
+        arrays.append(array)
+        x = array.right + gap
+    return arrays
+
+
+def stripes_to(canvas, arrays, net, y_track, width=STRIPE, up=False, bus=0.0, depth=None):
+    """Carries every stripe of a net on Metal2 to a Metal3 track at y_track,
+    or into a bus of that height, widened clear of the fingers."""
+    reach = bus / 2 if bus else TRACK / 2
+    sign = 1 if up else -1
+    near = y_track - sign * reach
+    far = y_track + sign * reach if depth is None else near + sign * depth
+    for array in arrays:
+        for stripe_net, xc in array.stripes:
+            if stripe_net != net:
+                continue
+            edge = array.top if up else array.bottom
+            neck = edge + sign * 0.3
+            canvas.box("Metal2", xc - STRIPE / 2, edge, xc + STRIPE / 2, neck)
+            canvas.box("Metal2", xc - width / 2, neck, xc + width / 2, far)
+            if bus:
+                canvas.cuts("Via2", xc - width / 2 + 0.05, min(near, far) + 0.1, xc + width / 2 - 0.05,
+                            max(near, far) - 0.1, VIA, 0.6)
+            else:
+                canvas.cuts("Via2", xc - VIA / 2, y_track - VIA / 2, xc + VIA / 2, y_track + VIA / 2)
+
+
+def gates_to(canvas, arrays, net, y_track, up=False):
+    """Extends every gate of a net in poly to a Metal1 track and contacts it."""
+    for array in arrays:
+        for gate_net, xc in array.gates:
+            if gate_net != net:
+                continue
+            half = array.length / 2
+            edge = array.top + 0.18 if up else array.bottom - 0.18
+            end = y_track + (0.15 if up else -0.15)
+            canvas.box("GatPoly", xc - half, edge, xc + half, end)
+            canvas.box("Metal1", xc - half + 0.02, y_track - 0.15, xc + half - 0.02, y_track + 0.15)
+            canvas.cuts("Cont", xc - half + 0.07, y_track - CNT / 2, xc + half - 0.07,
+                        y_track + CNT / 2, CNT, CNT_SP)
+
+
+def ring(canvas, kind, x1, y1, x2, y2, walls=()):
+    """Tap ring whose inner edge is the box given, with more walls across it
+    at the x given: n-well taps for pMOS, substrate taps for nMOS."""
+    name = "ntap1" if kind == "p" else "ptap1"
+    length = f"{snap(x2 - x1 + 2 * TAP):.3f}u"
+    height = f"{snap(y2 - y1):.3f}u"
+    canvas.pcell(name, {"w": length, "l": f"{TAP}u"}, x1 - TAP, y1 - TAP)
+    canvas.pcell(name, {"w": length, "l": f"{TAP}u"}, x1 - TAP, y2)
+    for x in [x1 - TAP, *walls, x2]:
+        canvas.pcell(name, {"w": f"{TAP}u", "l": height}, x, y1)
+        canvas.box("Metal1", x + 0.08, y1 - TAP + 0.03, x + TAP - 0.08, y1 + 0.3)
+        canvas.box("Metal1", x + 0.08, y2 - 0.3, x + TAP - 0.08, y2 + TAP - 0.03)
+    if kind == "p":
+        canvas.box("NWell", x1 - TAP - 0.24, y1 - TAP - 0.24, x2 + TAP + 0.24, y2 + TAP + 0.24)
+
+
+def track(canvas, layer, y, x1, x2, width=TRACK):
+    canvas.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+class Spines:
+    """Metal4 columns right of the rings that join the pieces of a net."""
+
+    def __init__(self, canvas, x, nets):
+        self.canvas = canvas
+        self.x = {net: x + k * 1.5 for k, net in enumerate(nets)}
+        self.pieces = {net: [] for net in nets}
+
+    def end(self, net, fallback):
+        return self.x[net] + 0.3 if net in self.x else fallback
+
+    def reach(self, net, layer, y):
+        if net in self.pieces:
+            self.pieces[net].append((layer, y))
+
+    def draw(self):
+        for net, pieces in self.pieces.items():
+            x = self.x[net]
+            ys = [y for _, y in pieces]
+            self.canvas.box("Metal4", x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
+            for layer, y in pieces:
+                stack(self.canvas, layer, "Metal4", x - 0.3, y - 0.2, x + 0.3, y + 0.2)
+            self.canvas.label("Metal4", x, (min(ys) + max(ys)) / 2, net)
+
+
+def nets_of(arrays, kind):
+    seen = []
+    for array in arrays:
+        for net, _ in (array.gates if kind == "gate" else array.stripes):
+            if net not in seen:
+                seen.append(net)
+    return seen
+
+
+def span(arrays, net, kind="stripe"):
+    xs = [x for array in arrays for n, x in (array.gates if kind == "gate" else array.stripes) if n == net]
+    return min(xs) - 0.3, max(xs) + 0.3
+
+
+# ----------------------------------------------------------------------------
+# handover
+# ----------------------------------------------------------------------------
+def handover(layout):
+    canvas = Canvas(layout, "handover")
+    table = HANDOVER
+
+    # rows, mirrors beside the pair that they feed
+    p_groups = [single(table, name) for name in ("MEN", "MB1", "MB2", "MQH", "MQL", "MTP")]
+    p_groups += [centroid(table, "MHP1", "MHP2", "TP")]
+    p_groups += [single(table, name) for name in ("MPH", "MPL")]
+    n_groups = [single(table, name) for name in ("MB3", "MKH", "MKL", "MTN")]
+    n_groups += [centroid(table, "MHN1", "MHN2", "TN")]
+    n_groups += [single(table, name) for name in ("MNH", "MNL")]
+
+    # pMOS row, gate channel below it, inside its ring
+    p_row = place_row(canvas, p_groups, 0.0, 0.0, 1.0)
+    p_gates = nets_of(p_row, "gate")
+    p_down = [net for net in nets_of(p_row, "stripe") if net != "VPH"]
+    p_gate_y = {net: -1.0 - k * GATE_PITCH for k, net in enumerate(p_gates)}
+    p_inner = (min(p_gate_y.values()) - 0.8, max(a.top for a in p_row) + 1.0)
+
+    # middle channel, pMOS tracks above nMOS tracks
+    y = p_inner[0] - TAP - 1.2
+    p_track_y = {}
+    for net in p_down:
+        p_track_y[net] = y
+        y -= PITCH
+    y -= 0.4
+    n_up = []
+    for group in n_groups:
+        n_up += [net for net in group[4] if net != "VNH" and net not in n_up]
+    n_track_y = {}
+    for net in n_up:
+        n_track_y[net] = y
+        y -= PITCH
+
+    # nMOS row, gate channel above it, inside its ring
+    n_gate_nets = []
+    for group in n_groups:
+        n_gate_nets += [net for net in group[3] if net not in n_gate_nets]
+    n_inner_top = y + PITCH - 1.2 - TAP
+    n_gate_y = {net: n_inner_top - 0.8 - k * GATE_PITCH for k, net in enumerate(n_gate_nets)}
+    n_top = min(n_gate_y.values()) - 1.0
+    n_row = place_row(canvas, n_groups, 0.0, n_top, 1.0, top=True)
+    n_bottom = min(array.bottom for array in n_row)
+    n_inner_bottom = n_bottom - 1.0
+    right = max(array.right for array in p_row + n_row) + 3.0
+
+    # guard rings
+    ring(canvas, "p", -1.5, p_inner[0], right, p_inner[1])
+    ring(canvas, "n", -1.5, n_inner_bottom, right, n_inner_top)
+    canvas.box("ThickGateOx", -0.7, -0.7, max(a.right for a in p_row) + 0.7,
+               max(a.top for a in p_row) + 0.7)
+    canvas.box("ThickGateOx", -0.7, n_bottom - 0.7, max(a.right for a in n_row) + 0.7, n_top + 0.7)
+
+    # nets that appear in more than one channel meet on spines
+    pieces = {}
+    for net in p_gates:
+        pieces.setdefault(net, []).append(("Metal2", p_gate_y[net]))
+    for net in n_gate_nets:
+        pieces.setdefault(net, []).append(("Metal2", n_gate_y[net]))
+    for net in p_track_y:
+        pieces.setdefault(net, []).append(("Metal3", p_track_y[net]))
+    for net in n_track_y:
+        pieces.setdefault(net, []).append(("Metal3", n_track_y[net]))
+    top_y = p_inner[1] + TAP + 1.2
+    bottom_y = n_inner_bottom - TAP - 1.2
+    pieces["VPH"].append(("Metal3", top_y))
+    pieces["VNH"].append(("Metal3", bottom_y))
+    spines = Spines(canvas, right + TAP + 2.0, [net for net, p in pieces.items() if len(p) > 1])
+    for net, items in pieces.items():
+        for layer, y in items:
+            spines.reach(net, layer, y)
+
+    # gates: poly to Metal1 tracks, out of the ring on Metal2
+    exit_x = right - 1.0
+    for row, gate_y, up in ((p_row, p_gate_y, False), (n_row, n_gate_y, True)):
+        for net, y in gate_y.items():
+            gates_to(canvas, row, net, y, up)
+            track(canvas, "Metal1", y, span(row, net, "gate")[0], exit_x + 0.3, 0.3)
+            stack(canvas, "Metal1", "Metal2", exit_x - 0.3, y - 0.15, exit_x + 0.3, y + 0.15)
+            end = spines.end(net, right + TAP + 1.0)
+            track(canvas, "Metal2", y, exit_x, end, 0.3)
+            if net not in spines.x:
+                canvas.label("Metal2", end - 0.2, y, net)
+
+    # sources and drains to their tracks
+    for row, track_y, up in ((p_row, p_track_y, False), (n_row, n_track_y, True)):
+        for net, y in track_y.items():
+            stripes_to(canvas, row, net, y, up=up)
+            start, stop = span(row, net)
+            track(canvas, "Metal3", y, start, spines.end(net, stop))
+            if net not in spines.x:
+                canvas.label("Metal3", start + 0.2, y, net)
+    stripes_to(canvas, p_row, "VPH", top_y, up=True)
+    track(canvas, "Metal3", top_y, span(p_row, "VPH")[0], spines.end("VPH", 0), 1.0)
+    stripes_to(canvas, n_row, "VNH", bottom_y)
+    track(canvas, "Metal3", bottom_y, span(n_row, "VNH")[0], spines.end("VNH", 0), 1.0)
+
+    # rings tied where the rail stripes cross them
+    for row, net, y in ((p_row, "VPH", p_inner[1] + TAP / 2), (n_row, "VNH", n_inner_bottom - TAP / 2)):
+        for array in row:
+            for stripe_net, xc in array.stripes:
+                if stripe_net == net:
+                    canvas.cuts("Via1", xc - VIA / 2, y - 0.3, xc + VIA / 2, y + 0.3)
+
+    spines.draw()
+    return canvas.cell
+
+
+# ----------------------------------------------------------------------------
+# outstage
+# ----------------------------------------------------------------------------
+def bus_width(current_ma):
+    """Height of a Metal3 and Metal4 bus for a peak current."""
+    return snap(current_ma / (2 * DENSITY))
+
+
+def split(table, name, replica):
+    """An output device in two halves with its replica between them, all
+    fingers in one direction."""
+    kind, w, l, ng, drain, gate, source = table[name]
+    first = (ng + 1) // 2
+    halves = []
+    for count in (first, ng - first):
+        stripes = [source if k % 2 == 0 else drain for k in range(count + 1)]
+        halves.append((kind, w / ng, l, [gate] * count, stripes))
+    return [halves[0], single(table, replica), halves[1]]
+
+
+def windows(canvas, groups, y, top):
+    """Places each window's arrays; returns the arrays, the window edges and
+    the x where each window's gate leaves on Metal2."""
+    arrays, edges, exits = [], [], []
+    x = 0.0
+    for window in groups:
+        placed = place_row(canvas, window, x + 1.5, y, 1.5, top)
+        arrays.append(placed)
+        exits.append(placed[-1].right + 1.5)
+        edges.append((x, placed[-1].right + 3.0))
+        x = placed[-1].right + 3.0 + TAP
+    return arrays, edges, exits
+
+
+def outstage(layout):
+    canvas = Canvas(layout, "outstage")
+    table = OUTSTAGE
+    out_bus = bus_width(60.0)
+    high_bus = bus_width(60.0)
+    low_bus = bus_width(30.0)
+
+    # windows: high stage, low stage, sense clamp
+    p_windows, p_edges, p_exits = windows(canvas, [
+        split(table, "MPH", "MRPH"), split(table, "MPL", "MRPL"), [single(table, "MKU")]], 0.0, False)
+    p_rows = [array for window in p_windows for array in window]
+    p_inner = (-1.8, max(array.top for array in p_rows) + 1.0)
+    p_gate_y = -1.0
+
+    # top channel: VNH of the clamp, then the high and low rails
+    y_vnh_top = p_inner[1] + TAP + 1.2
+    y_vph = y_vnh_top + 1.5 + high_bus / 2
+    y_vpl = y_vph + high_bus / 2 + 1.5 + low_bus / 2
+
+    # middle channel: pMOS tracks, OUT, nMOS tracks
+    p_tracks = ["ISU", "GPH", "GPL", "VNL"]
+    p_track_y = {net: p_inner[0] - TAP - 1.2 - k * PITCH for k, net in enumerate(p_tracks)}
+    y_out = min(p_track_y.values()) - 1.2 - out_bus / 2
+    n_tracks = ["ISD", "GNH", "GNL", "VPL"]
+    n_track_y = {net: y_out - out_bus / 2 - 1.2 - k * PITCH for k, net in enumerate(n_tracks)}
+    n_inner_top = min(n_track_y.values()) - 1.2 - TAP
+    n_gate_y = n_inner_top - 0.8
+    n_windows, n_edges, n_exits = windows(canvas, [
+        split(table, "MNH", "MRNH"), split(table, "MNL", "MRNL"), [single(table, "MKD")]],
+        n_gate_y - 1.0, True)
+    n_rows = [array for window in n_windows for array in window]
+    n_inner = (min(array.bottom for array in n_rows) - 1.0, n_inner_top)
+
+    # bottom channel: VPH of the clamp, then the high and low rails
+    y_vph_bottom = n_inner[0] - TAP - 1.2
+    y_vnh = y_vph_bottom - 1.5 - high_bus / 2
+    y_vnl = y_vnh - high_bus / 2 - 1.5 - low_bus / 2
+
+    # guard rings, one wall between each pair of windows
+    for kind, edges, inner in (("p", p_edges, p_inner), ("n", n_edges, n_inner)):
+        ring(canvas, kind, edges[0][0], inner[0], edges[-1][1], inner[1],
+             [edge[1] for edge in edges[:-1]])
+    canvas.box("ThickGateOx", 0.8, -0.7, p_edges[-1][1] - 0.8, p_inner[1] - 0.3)
+    canvas.box("ThickGateOx", 0.8, n_inner[0] + 0.3, n_edges[-1][1] - 0.8, n_gate_y - 0.3)
+
+    # gates: poly to one Metal1 track a window, then down or up on Metal2
+    right = max(p_edges[-1][1], n_edges[-1][1]) + TAP
+    p_gates = [window[0].gates[0][0] for window in p_windows]
+    n_gates = [window[0].gates[0][0] for window in n_windows]
+    exits = dict(zip(p_gates + n_gates, p_exits + n_exits))
+    for window, net, exit_x in zip(p_windows, p_gates, p_exits):
+        gates_to(canvas, window, net, p_gate_y)
+        track(canvas, "Metal1", p_gate_y, window[0].left, exit_x + 0.3, 0.3)
+        stack(canvas, "Metal1", "Metal2", exit_x - 0.3, p_gate_y - 0.15, exit_x + 0.3, p_gate_y + 0.15)
+        canvas.box("Metal2", exit_x - 0.3, p_track_y[net] - 0.2, exit_x + 0.3, p_gate_y + 0.15)
+        canvas.cuts("Via2", exit_x - VIA / 2, p_track_y[net] - VIA / 2, exit_x + VIA / 2, p_track_y[net] + VIA / 2)
+    for window, net, exit_x in zip(n_windows, n_gates, n_exits):
+        gates_to(canvas, window, net, n_gate_y, up=True)
+        track(canvas, "Metal1", n_gate_y, window[0].left, exit_x + 0.3, 0.3)
+        stack(canvas, "Metal1", "Metal2", exit_x - 0.3, n_gate_y - 0.15, exit_x + 0.3, n_gate_y + 0.15)
+        canvas.box("Metal2", exit_x - 0.3, n_gate_y - 0.15, exit_x + 0.3, n_track_y[net] + 0.2)
+        canvas.cuts("Via2", exit_x - VIA / 2, n_track_y[net] - VIA / 2, exit_x + VIA / 2, n_track_y[net] + VIA / 2)
+
+    # output stripes, widened where only one direction runs
+    for row, up in ((p_rows, False), (n_rows, True)):
+        for array in row:
+            stripes_to(canvas, [array], "OUT", y_out, array.wide, up, out_bus, out_bus / 2 - 0.3)
+    for array in p_rows:
+        stripes_to(canvas, [array], "VPH", y_vph, array.wide, True, high_bus)
+        stripes_to(canvas, [array], "VPL", y_vpl, array.wide, True, low_bus)
+        stripes_to(canvas, [array], "ISU", p_track_y["ISU"])
+        stripes_to(canvas, [array], "VNH", y_vnh_top, up=True)
+    for array in n_rows:
+        stripes_to(canvas, [array], "VNH", y_vnh, array.wide, False, high_bus)
+        stripes_to(canvas, [array], "VNL", y_vnl, array.wide, False, low_bus)
+        stripes_to(canvas, [array], "ISD", n_track_y["ISD"], up=True)
+        stripes_to(canvas, [array], "VPH", y_vph_bottom)
+
+    # rings tied where the high rail stripes cross them
+    for row, net, y in ((p_windows[0], "VPH", p_inner[1] + TAP / 2), (n_windows[0], "VNH", n_inner[0] - TAP / 2)):
+        for array in row:
+            for stripe_net, xc in array.stripes:
+                if stripe_net == net:
+                    canvas.cuts("Via1", xc - VIA / 2, y - 0.3, xc + VIA / 2, y + 0.3)
+
+    # spines on Metal5 beside the rings
+    spine_x = {net: right + 2.0 + k * 3.0 for k, net in enumerate(["VNH", "VPH", "VNL", "VPL"])}
+    spine_end = max(spine_x.values()) + 2.0
+    left = -TAP - 1.0
+    buses = [("VPH", y_vph, high_bus), ("VPL", y_vpl, low_bus), ("VNH", y_vnh, high_bus),
+             ("VNL", y_vnl, low_bus)]
+    for net, y, height in buses:
+        stack(canvas, "Metal3", "Metal4", left, y - height / 2, spine_end, y + height / 2, 1.0)
+        canvas.label("Metal3", left + 1.0, y, net)
+    pieces = {"VNH": [("Metal4", y_vnh, high_bus), ("Metal3", y_vnh_top, 1.0)],
+              "VPH": [("Metal4", y_vph, high_bus), ("Metal3", y_vph_bottom, 1.0)],
+              "VNL": [("Metal4", y_vnl, low_bus), ("Metal3", p_track_y["VNL"], TRACK)],
+              "VPL": [("Metal4", y_vpl, low_bus), ("Metal3", n_track_y["VPL"], TRACK)]}
+    track(canvas, "Metal3", y_vnh_top, p_windows[2][0].left, spine_x["VNH"] + 0.5, 1.0)
+    track(canvas, "Metal3", y_vph_bottom, n_windows[2][0].left, spine_x["VPH"] + 0.5, 1.0)
+    track(canvas, "Metal3", p_track_y["VNL"], p_exits[2] - 0.3, spine_x["VNL"] + 0.5)
+    track(canvas, "Metal3", n_track_y["VPL"], n_exits[2] - 0.3, spine_x["VPL"] + 0.5)
+    for net, items in pieces.items():
+        x = spine_x[net]
+        ys = [y for _, y, _ in items]
+        canvas.box("Metal5", x - 0.5, min(ys), x + 0.5, max(ys))
+        for layer, y, height in items:
+            reach = min(height, 4.0) / 2
+            stack(canvas, layer, "Metal5", x - 0.5, y - reach, x + 0.5, y + reach)
+
+    # OUT bus and sense tracks
+    cap_x = spine_end + 3.0
+    stack(canvas, "Metal3", "Metal4", left, y_out - out_bus / 2, cap_x, y_out + out_bus / 2, 1.0)
+    canvas.label("Metal3", left + 1.0, y_out, "OUT")
+    for net, y in (("ISU", p_track_y["ISU"]), ("ISD", n_track_y["ISD"])):
+        xs = [xc for array in p_rows + n_rows for n, xc in array.stripes if n == net]
+        track(canvas, "Metal3", y, left, max(xs) + 0.3)
+        canvas.label("Metal3", left + 0.3, y, net)
+
+    # Miller capacitors in one column, OUT on the bottom plates
+    pitch = 38.5
+    order = ["CNH", "CNL", "CPL", "CPH"]
+    cap_y = {name: y_out + (k - 2) * pitch + 0.95 for k, name in enumerate(order)}
+    canvas.box("Metal4", cap_x - 0.6, cap_y["CNH"] - 0.6, cap_x + 10.0, cap_y["CPH"] + 37.1)
+    res_x = cap_x + 37.1 + 3.0
+    lane_x = {net: res_x + 4.0 + k * 1.2 for k, net in enumerate(["GPH", "GPL", "GNL", "GNH"])}
+    for name in order:
+        w, l, _, _ = CAPACITORS[name]
+        y0 = cap_y[name]
+        canvas.pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}, cap_x, y0)
+        stack(canvas, "Metal4", "Metal5", cap_x - 0.55, y0, cap_x - 0.15, y0 + l)
+
+        # top plate out on TopMetal1 at the edge away from OUT, down to the resistor
+        upper = y0 > y_out
+        y_land = y0 + l - 3.0 if upper else y0 + 3.0
+        canvas.box("TopMetal1", cap_x + w - 1.0, y_land - 1.0, res_x + 1.5, y_land + 1.0)
+        canvas.box("TopMetal1", res_x - 0.5, y_land - 1.0, res_x + 1.5, y_land + 1.0)
+        stack(canvas, "Metal2", "Metal5", res_x, y_land - 0.5, res_x + 1.0, y_land + 0.5)
+        canvas.cuts("TopVia1", res_x + 0.29, y_land - 0.21, res_x + 0.71, y_land + 0.21, 0.42, 0.42)
+        rw, rl, gate, _ = RESISTORS["RZ" + name[1:]]
+        r_y = y_land - 4.0 if upper else y_land + 2.5
+        canvas.pcell("rppd", {"w": f"{rw}u", "l": f"{rl}u", "b": 0, "Calculate": "R"}, res_x, r_y)
+        near, far = (r_y + rl + 0.28, r_y - 0.28) if upper else (r_y - 0.28, r_y + rl + 0.28)
+        canvas.box("Metal2", res_x + 0.3, min(near, y_land), res_x + 0.7, max(near, y_land))
+        stack(canvas, "Metal1", "Metal2", res_x + 0.1, near - 0.15, res_x + 0.9, near + 0.15)
+
+        # gate side to its lane, the lane to the gate track
+        lane = lane_x[gate]
+        gate_y = p_track_y.get(gate, n_track_y.get(gate))
+        canvas.box("Metal1", res_x + 0.1, far - 0.15, lane + 0.3, far + 0.15)
+        stack(canvas, "Metal1", "Metal2", lane - 0.3, far - 0.15, lane + 0.3, far + 0.15)
+        canvas.box("Metal2", lane - 0.3, min(far, gate_y) - 0.2, lane + 0.3, max(far, gate_y) + 0.2)
+        canvas.cuts("Via2", lane - VIA / 2, gate_y - VIA / 2, lane + VIA / 2, gate_y + VIA / 2)
+        track(canvas, "Metal3", gate_y, exits[gate] - 0.3, lane + 0.3)
+        canvas.label("Metal3", lane, gate_y, gate)
+
+    return canvas.cell
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+def picture(layout, cells, path):
+    """Both cells side by side, drawn with the PDK's layer colours."""
+    sheet = layout.create_cell("core_view")
+    x = 0.0
+    for cell in cells:
+        box = cell.dbbox()
+        sheet.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + 20.0
+    view = pya.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.show_layout(layout, False)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.active_cellview().cell = sheet
+
+    # cuts hidden, so the metal floorplan reads
+    cuts = {LAYERS[name][0] for name in ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1")} | {129}
+    entry = view.begin_layers()
+    while not entry.at_end():
+        properties = entry.current()
+        if properties.source_layer in cuts:
+            properties.visible = False
+            view.set_layer_properties(entry, properties)
+        entry.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 1200, 700)
+
+
+def main():
+    os.makedirs(OUT_DIR, exist_ok=True)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    cells = [outstage(layout), handover(layout)]
+    for cell in cells:
+        options = pya.SaveLayoutOptions()
+        options.select_cell(cell.cell_index())
+        path = os.path.join(OUT_DIR, f"{cell.name}.gds")
+        layout.write(path, options)
+        print("core.py: wrote", path)
+    picture(layout, cells, PNG)
+    print("core.py: wrote", PNG)
+
+
+main()
