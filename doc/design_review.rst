@@ -8,8 +8,8 @@ Design review
 1. Findings
 -----------
 
-The plan was worked through by hand with concrete cases at the worst corner
-before any circuit was drawn. Each finding below names its failing case, how
+The plan was taken through concrete cases at the worst corner before any
+circuit was drawn. Each finding below names its failing case, how
 serious it is, what was changed and which bench or run covers it. Cases marked
 *open* are not yet covered by a passing run; they stay on the pending list.
 
@@ -132,3 +132,130 @@ The following claim was examined and found not to be a fault.
        the draw repeats after alterparam and reset.
      - the trim bench takes the raw offset again after the search and
        requires it to repeat
+
+3. Review of the first transistor cut
+-------------------------------------
+
+The first cut was read as netlists, benches and documents, and run outside CI
+at its corners and at crossings of the supply, temperature and passive
+ranges. The findings below are what failed or what no bench saw. A second
+reading of the repairs for F1 and F2 is entered as G1 to G4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - Every EN rise. OUT stepped to -0.55 to -0.78 V for about 3 us while
+       the high nMOS sank about 20 mA into 32 ohm, before the bias and
+       stage 1 had settled and the loop was in control.
+     - serious
+     - The output gates are held at their off rails until the sequencer's
+       ``drive`` output rises, 72 cycles after ``ena``, through one more
+       lsup. Until then V1 is held at a replica of the stage-2 idle point and
+       the class-AB control is preset at idle (G1).
+     - rows ``enable_quiet`` (system bench) and ``enable_quiet_offset``
+       (enable bench, +/-3 mV at the stage-1 input), every corner
+   * - F2
+     - A 1.6 V peak tone into 32 ohm, or 16 ohm beyond the high rail's
+       drive. The saturated loop pulled both gates of one polarity to the far
+       rail, the low device conducted up to 27 mA backwards into VPL or out
+       of VNL, and OUT folded back.
+     - serious
+     - A rail guard in the driver: a differential pair compares OUT with VPL
+       (and VNL) and switches the low gate to its off rail once OUT is within
+       about 35 mV of that rail. It is a switch referred to the low rail, not
+       a clamp of the gate drive, so it never acts in normal operation, where
+       the handover has turned the low device off at VSW already (G3). The
+       limit of the low gate's drive below IHO was tried first and failed
+       (``doc/failures.rst``).
+     - bench ``clip``, rows ``clip_reverse`` and ``clip_foldback``, every
+       corner
+   * - F3
+     - The trim DAC's binary weights were ``m=`` copies of one unit, which
+       share one mismatch draw, so bit-to-bit mismatch was never simulated.
+     - serious
+     - Every weight is built from separate unit instances.
+     - rows ``offset_trimmed`` and ``offset_untrimmed_sigma``, 30 samples at
+       every corner
+   * - F4
+     - The trim bench decided each bit from the preamplifier's sign, so the
+       latch offset, its kickback and lsdown were outside the offset row.
+     - serious
+     - Each decision is read from the channel's CMP pin after the latch and
+       lsdown, with CMPCLK clocked as the sequencer clocks it.
+     - row ``offset_trimmed``
+   * - F5
+     - The thd, noise and loop operating points were reached only through
+       ngspice's transient fallback at some corner, which once left the DAC
+       reference 25 mV off.
+     - serious
+     - Operating points that converge directly (see the benches).
+     - rows ``output_noise``, the THD+N rows and the phase-margin rows
+   * - F6
+     - No row held the loop at OUT = +/-VSW, where both stages conduct and
+       the handover adds a slow right-half-plane pole.
+     - serious
+     - The loop bench measures the margin at the crossover at +/-VSW and
+       states the pole.
+     - project rows at OUT = +/-VSW, 16 ohm and 200 pF, every corner
+   * - F7
+     - 16 ohm cannot reach the switching point at ss_cold.
+     - not a fault
+     - A ramp run found the low stage reaching the handover window (14.7 mA
+       at ss_cold, currents equal at 0.327 V).
+     - the 16 ohm ramp of the ``clip`` bench
+   * - F8
+     - The sheets are devices in a grid joined by labels, written from
+       device lists.
+     - minor
+     - Open: the sheets are to be redrawn as circuits.
+     - one comparison of the sorted device lines of every netlist
+   * - F9
+     - With EN low, 2 uA flowed from VPL to VNL through the vswitch divider.
+     - minor
+     - The dividers are cut at AGND by switches on ENA.
+     - power-down current in the system bench
+   * - F10
+     - Two wire estimates sat in series on OUT.
+     - minor
+     - The amplifier's estimate is gone; the channel keeps the one from the
+       drawn core to the pad.
+     - netlist reading
+   * - F11
+     - This document said that the plan was worked through by hand.
+     - minor
+     - Rephrased.
+     - reading
+   * - G1
+     - While the output devices are held off the loop is open, and stage 1
+       integrates its own offset on CM1, so the release steps OUT by 0.4 to
+       0.65 V.
+     - serious
+     - V1 is held at a replica of the stage-2 idle point until ``drive``.
+       The replica copies the stage-2 input device, its mirror, a signal sink
+       and a class-AB source at 1/5, and a local loop sets its gate where the
+       copied gate node balances, so it tracks the idle point at every
+       corner.
+     - row ``enable_quiet_offset``
+   * - G2
+     - A release sensed inside the channel could fall in the MSB window.
+     - serious
+     - The sequencer's ``drive`` output, 24 cycles before the first trial.
+     - rows ``calibration_time`` and ``function``
+   * - G3
+     - A clamp referred to OUT cannot tell normal drive from reverse
+       conduction.
+     - serious
+     - The guard of F2 compares OUT with the low rail, not with the gate.
+     - ``clip`` rows
+   * - G4
+     - The low pMOS is weakest slow and hot with the low rails at -10%.
+     - minor
+     - The low devices grew to 1160 um (pMOS) and 270 um (nMOS).
+     - row ``low_stage_drive`` of the drawn core, corner ss_hot

@@ -5,8 +5,8 @@
 Design failures
 ===============
 
-Each entry records a failure met while the first transistor cut of the
-channel was brought up at the typical corner, its cause and its fix.
+Each entry records a failure met while the channel was brought up and
+repaired, its cause and its fix.
 
 1. Amplifier
 ------------
@@ -47,19 +47,77 @@ Channel operating point at 16 ohm
    at OUT. The thd and noise decks add a 1 Tohm shunt on every node
    (``rshunt``), which lets the operating point converge directly.
 
-Fold-back at clipping (open)
+Fold-back at clipping
    Above about 1.11 V into 32 ohm at tt the high pMOS saturates. The stage-2
    sink current then exceeds the class-AB pull-up plus IHO at the low gate,
    the low pMOS conducts about 25 mA backwards and OUT folds back to 0.88 V
    until the demand falls. A hard hold-off of the low gates removed it but
-   stalled the channel transients, so it was taken out. No row covers
-   clipping yet.
+   stalled the channel transients, so it was taken out. The rail guard of
+   the next entries fixes it.
 
-Output step at enable (open)
-   When ENA rises, OUT steps by 0.66 V at tt (0.78 V ss_cold, 0.55 V
-   ff_hot) for about 3 us and draws tens of mA from VPH into 32 ohm, while
-   the bias and the stage-1 output settle. The row ``enable_quiet`` holds it
-   and stays pending.
+Low gate drive limited below IHO
+   The first repair of the fold-back raised IHO to 35 uA, above the largest
+   drive that a low gate could get, and added clamps on the pair outputs to
+   take the IHO that a cut-off gate node could not. With IHO above twice the
+   15 uA gate-node current, both gate nodes of one polarity lost their sink
+   near the switching point, and the channel broke into a 700 kHz relaxation
+   of +/-150 mV at OUT = -0.38 V in the 10 mW run at tt. IHO is back at
+   10 uA without clamps, and a rail guard in the driver switches a low gate
+   to its off rail once OUT is within about 35 mV of that low rail.
+
+Timestep failure at clipping with a capped stage-2 current
+   A strong-inversion pMOS cascode on the stage-2 input device capped its
+   current at 1.5 times idle, so that the guard would fight a bounded sink.
+   Together with the guard, the 1.6 V tone at tt stopped with "timestep too
+   small" as the high nMOS saturated at 128 us. Without the cap the guard
+   still wins against the sink (GPL stays at 1.13 V with OUT clipped at
+   1.117 V), and the cap was removed.
+
+Rail guard losing to the sink at ss_cold
+   The guard's first cut only switched the low pMOS gate to VPH through a
+   2 um pMOS. At ss_cold the stage-2 sink, unbounded while the high pMOS is
+   saturated, pulled harder than that switch, and 20.4 mA flowed into VPL at
+   OUT = 0.735 V on the falling side of the 1.6 V tone (9 mA at 0.627 V in
+   the 16 ohm ramp). The guard now also feeds the low sink from VPH, which
+   cuts the low gate's cascode off, and takes the low source of the nMOS
+   side to VNH.
+
+Output step at enable
+   When ENA rose, OUT stepped by 0.66 V at tt (0.78 V ss_cold, 0.55 V
+   ff_hot) for about 3 us and drew tens of mA from VPH into 32 ohm, while
+   the bias and the stage-1 output settled. The output gates are now held at
+   their off rails until DRIVE, 72 cycles after ENA, with V1 held at an idle
+   replica and the class-AB control preset.
+
+V1 replica off by 39 mV
+   A diode-connected copy of the stage-2 input device, fed from a 0.6 um
+   wide sink, held V1 39 mV below its operating point at tt and 26 mV above
+   it at ff_hot: the narrow sink gave 1.3 uA for 0.75 uA, and the diode sits
+   at 0.6 V of drain voltage where the real device has 2.4 V. The release
+   then stepped OUT by 52 mV. The replica now copies the input device with
+   its mirror, a sink and a class-AB source, and a local loop sets its gate
+   where the copied gate node balances.
+
+Slow release of the output gates
+   Releasing the gate hold-offs along a 5 us ramp, with V1 free from its
+   start, let stage 1 integrate its offset on CM1 during the ramp, and the
+   release stepped OUT by 53 mV. The gates, V1 and the class-AB preset are
+   now released on the same edge.
+
+Operating point of the loop bench through the transient fallback
+   At 200 pF and -0.6 V, and at 200 pF and 0 V, gmin stepping failed on the
+   channel and ngspice's 10 us transient fallback left the trim DAC
+   reference 0.49 V off, OUT 13 mV away from its hold point, and a closed-
+   loop step that moved OUT by -8 mV for +5 mV. The handover's off branches
+   were held only by 2 uA bleeds, and the n-side stopped gmin and source
+   stepping. The bleeds are 4 uA now, and the same points converge by gmin
+   stepping at tt.
+
+Clip bench stopping at the negative clip
+   The 1.6 V tone stopped with "timestep too small" at 0.49 ms, as OUT came
+   back through -VSW after the negative clip, on a static node of a level
+   shifter. The same circuit passed that point in a run that saved every
+   node. A 10 fF capacitor on every node (``cshunt``) lets the run finish.
 
 2. Bias, trim DAC and comparator
 --------------------------------
@@ -94,8 +152,24 @@ DC trim search failing to converge
    channel, a sweep by continuation failed at some codes and once converged
    to a wrong solution, and a transient paused to alter a source failed to
    resume at ss_cold. The search runs as one transient, with bench
-   sample-and-hold elements on the preamplifier sign, and a 100 fF shunt on
+   sample-and-hold elements that read the comparator's latched output (CMP,
+   after lsdown) as the sequencer's flip-flops would, and a 100 fF shunt on
    every node stops stalls at the enable and MUTE edges.
+
+Trim DAC weights built from m= copies
+   The kit draws one mismatch per instance. It scales the threshold and
+   mobility sigmas by 1/sqrt(m W L) but draws the 3 nm width and length
+   errors once, unscaled, so an m-copy weight had fully correlated units and
+   a shared width error (bit 5 about 1.3 times too wide in sigma). Every
+   unit is now its own stack of four instances, and a trim run costs 1.85
+   times as much.
+
+Trim offset not repeating with a ringing replica
+   A first replica loop of the V1 hold stayed active after DRIVE with only
+   its own 2 pF, rang at 0.16 to 2.6 MHz, and put 1.5 mV of ripple on OUT.
+   The raw offset then missed the 0.05 mV repeat check and every run took
+   four times as long. The replica's input device now sits on V1 itself,
+   and its loop is opened by the hold switch at DRIVE.
 
 3. Level shifters and sequencer
 -------------------------------

@@ -7,12 +7,18 @@ rail pair of +/-0.6 V and a high pair of +/-1.5 V. A smooth handover (one
 class-AB control ahead of a low and a high common-source output stage, with a
 differential pair per polarity steering its current between the two stages'
 gates around +/-0.40 V) keeps THD+N low through the change of rails. At
-enable, a SystemVerilog sequencer mutes the input, trims the output offset
-with a 6-bit current DAC and an offset comparator, then unmutes.
+enable, a SystemVerilog sequencer mutes the input, starts the bias and the
+amplifier with the output devices held off, releases them 72 cycles later
+through its DRIVE output, trims the output offset with a 6-bit current DAC
+and an offset comparator, then unmutes. A rail guard turns a low output
+device off once OUT comes within about 35 mV of its low rail, so a clipped
+output draws no current backwards from the low rails.
 
 Every analog block is a transistor-level xschem schematic on the kit's
 sg13_hv devices, rppd resistors and cap_cmim capacitors. The assembly levels
-are hand-written SPICE, and the benches are plain ngspice decks.
+are hand-written SPICE, and the benches are plain ngspice decks. The output
+core (outstage and handover) is drawn by a KLayout script in `layout/` on the
+kit's PCells, and every channel bench simulates its extraction.
 
 ## 1 Block diagram
 
@@ -27,7 +33,7 @@ The channel is built as shown below.
         10k to AGND --+-- trimdac          |           ^   ^              |
         while muted       ^ CODE          CM1    handover (+VSW, -VSW)    |
                           |                                               |
-   CLK, EN o-- sequencer -+-- lsup -- MUTE, ENA, CMP_CLK        comparator(OUT, AGND)
+   CLK, EN o-- sequencer -+-- lsup -- MUTE, ENA, DRIVE, CMP_CLK comparator(OUT, AGND)
                  ^                                                        |
                  +------------------ lsdown <-----------------------------+
 ```
@@ -42,17 +48,19 @@ larger cells are drawn from the device lists in `xschem/draw/`
 |---|---|
 | bias | self-starting beta multiplier, 5 uA outputs, PTAT plus VGS/R reference for the DAC |
 | stage1 | pMOS-input folded cascode, 1500 um2 input devices |
-| driver | second stage with the class-AB minimum selector ahead of the low/high split |
-| outstage | low (VPL/VNL) and high (VPH/VNH) common-source stages, inner Miller capacitors |
-| handover | two pairs against +VSW and -VSW, IHO = 10 uA each |
-| vswitch | rppd dividers, VSW = 2/3 VLV |
+| driver | second stage with the class-AB minimum selector ahead of the low/high split, output hold-off until DRIVE with V1 held at an idle replica, rail guard of the low gates |
+| outstage | low (VPL/VNL) and high (VPH/VNH) common-source stages, inner Miller capacitors; drawn |
+| handover | two pairs against +VSW and -VSW, IHO = 10 uA each; drawn |
+| vswitch | rppd dividers, VSW = 2/3 VLV, cut by ENA while disabled |
 | fbnet | Rin, Rf and the mute switches |
-| trimdac | 6-bit offset-binary current DAC, 50 nA a unit |
+| trimdac | 6-bit offset-binary current DAC, 50 nA a unit, every weight from separate unit instances |
 | comparator | preamplifier, regenerative latch and SR latch |
 | lsup, lsdown | level shifters between the sequencer rail and +/-VHV |
 
 The assembly is `spice/amp.spice`, `spice/channel.spice` and
-`spice/hpdrv.spice`. The sequencer is `rtl/sequencer.sv`, which the system
+`spice/hpdrv.spice`. The layout script `layout/core.py` writes
+`build/layout/outstage.gds`, `build/layout/handover.gds` and the picture
+`doc/core_layout.png`. The sequencer is `rtl/sequencer.sv`, which the system
 bench runs in ngspice through d_cosim and Icarus Verilog.
 
 ## 3 Results
