@@ -78,9 +78,16 @@ Rail guard losing to the sink at ss_cold
    2 um pMOS. At ss_cold the stage-2 sink, unbounded while the high pMOS is
    saturated, pulled harder than that switch, and 20.4 mA flowed into VPL at
    OUT = 0.735 V on the falling side of the 1.6 V tone (9 mA at 0.627 V in
-   the 16 ohm ramp). The guard now also feeds the low sink from VPH, which
-   cuts the low gate's cascode off, and takes the low source of the nMOS
-   side to VNH.
+   the 16 ohm ramp). Feeding the low sink from VPH to cut the cascode off
+   slowed the 10 mW runs, because the raised sink node drove the handover's
+   pass device backwards into the pair. The guard now opens the low gate's
+   sink path with a switch in series with its cascode, and the source path
+   on the nMOS side. The miss at ss_cold stays (20.4 mA, 222 mV of fold-back,
+   from a clip run of that circuit): there the pair of the positive guard,
+   a pMOS pair tailed from VPH, has only VPH - VPL = 0.81 V for its tail and
+   input devices and never trips, and the negative guard's nMOS pair has the
+   same squeeze against VNH. The guard pairs must change type (an nMOS pair
+   for the comparison with VPL, a pMOS pair for VNL).
 
 Output step at enable
    When ENA rose, OUT stepped by 0.66 V at tt (0.78 V ss_cold, 0.55 V
