@@ -21,7 +21,10 @@ output core (outstage and handover) was simulated from its extracted layout.
 The trim DAC in the netlists is the one built when the runs started,
 while a rework of the trim DAC and its bench was under way. The system and trim
 benches were not run because each is too long for this pass, and the clip
-bench was not yet part of the configuration when the runs started.
+bench was not yet part of the configuration when the runs started. After
+these runs the handover bleeds grew from 2 to 4 uA and the rail guard gained
+its series switches, so the table describes the circuit before those
+changes, and the crossings are to be run again on the present one.
 
 The crossings are listed in the following table. VHV and VLV are the
 magnitudes of the high and low rail pairs, DVDD is the sequencer rail above

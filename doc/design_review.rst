@@ -168,12 +168,14 @@ reading of the repairs for F1 and F2 is entered as G1 to G4.
        of VNL, and OUT folded back.
      - serious
      - A rail guard in the driver: a differential pair compares OUT with VPL
-       (and VNL) and switches the low gate to its off rail once OUT is within
-       about 35 mV of that rail. It is a switch referred to the low rail, not
-       a clamp of the gate drive, so it never acts in normal operation, where
-       the handover has turned the low device off at VSW already (G3). The
-       limit of the low gate's drive below IHO was tried first and failed
-       (``doc/failures.rst``).
+       (and VNL) once OUT is within about 35 mV of that rail, switches the
+       low gate to its off rail and opens its drive path with a switch in
+       series with the cascode. It is referred to the low rail, not a clamp
+       of the gate drive, so it only acts where the handover has turned the
+       low device off at VSW already (G3). The limit of the low gate's drive
+       below IHO was tried first and oscillated at the handover
+       (``doc/failures.rst``). Open at ss_cold, where the guard pairs have
+       no headroom between the high and the low rail.
      - bench ``clip``, rows ``clip_reverse`` and ``clip_foldback``, every
        corner
    * - F3
@@ -195,7 +197,11 @@ reading of the repairs for F1 and F2 is entered as G1 to G4.
        ngspice's transient fallback at some corner, which once left the DAC
        reference 25 mV off.
      - serious
-     - Operating points that converge directly (see the benches).
+     - thd and noise converge by gmin stepping at every corner. The loop
+       bench failed at 200 pF because the handover's off branches had only
+       2 uA bleeds; with 4 uA every hold point at tt converges by gmin
+       stepping, and its closed-loop step refuses a run whose operating
+       point was not settled. The other corners are judged by the CI run.
      - rows ``output_noise``, the THD+N rows and the phase-margin rows
    * - F6
      - No row held the loop at OUT = +/-VSW, where both stages conduct and

@@ -65,44 +65,32 @@ bench runs in ngspice through d_cosim and Icarus Verilog.
 
 ## 3 Results
 
-The table gives the figures of the first transistor cut. All come from the
-schematic netlists, in the `signoff run signoff/hpdrv.toml` of `.ci/run` on a
-clean clone on 2026-12-21, at the corners of the limits file (tt: 1.5 V,
-27 C; ss_cold: 1.35 V, -40 C; ff_hot: 1.65 V, 85 C). Rows with 30 samples
-are mismatch runs with fixed seeds. A later checkout's own figures are those
-of its `signoff run`, written to `build/signoff/hpdrv/spec/table.md`.
+The table gives the figures of the `signoff run signoff/hpdrv.toml` in
+`.ci/run` on a clean clone on 2026-12-22, at the corners of the limits file
+(tt: 1.5 V, 27 C; ss_cold: 1.35 V, -40 C; ff_hot: 1.65 V, 85 C). Every
+channel bench simulates the output core (outstage and handover) from its
+extracted layout and the other blocks from their schematics; the last column
+says which. Rows with 30 samples are mismatch runs with fixed seeds. A later
+checkout's own figures are those of its `signoff run`, written to
+`build/signoff/hpdrv/spec/table.md`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| THD+N, 1 mW into 32 ohm | at most -70 dB | -89.5 dB | -86.5 dB | -87.7 dB | thd |
-| THD+N, 10 mW into 32 ohm, through the handover | at most -60 dB | -90.3 dB | -78.6 dB | -80.2 dB | thd |
-| THD+N, 1 mW into 16 ohm | at most -65 dB | -86.7 dB | -86.1 dB | -84.7 dB | thd |
-| THD+N, 10 mW into 32 ohm, stretch | at most -80 dB | -90.3 dB | -78.6 dB (missed) | -80.2 dB | thd |
-| Output noise, 20 Hz to 20 kHz | at most 12 uVrms at tt | 5.78 uVrms | 5.28 uVrms | 6.97 uVrms | noise, thd |
-| Offset after trim, 30 samples | -2 to +2 mV | -0.45 to +0.36 mV | -0.33 to +0.56 mV | -0.53 to +0.49 mV | trim |
-| Offset before trim, sigma of 30 | at most 5 mV | 0.38 mV | 0.37 mV | 0.48 mV | trim |
-| Comparator offset, sigma of 30 | at most 0.4 mV | 0.163 mV | 0.139 mV | 0.206 mV | comparator |
-| Enable to calibrated output | at most 200 us | 146.2 us | 146.2 us | 146.2 us | system |
-| Gain at 1 kHz into 32 ohm | -1.01 to -0.99 (tt), -1.02 to -0.98 | -0.999998 | -0.999995 | -0.999977 | system |
-| Quiescent power | at most 1.9 mW at tt | 0.986 mW | 0.621 mW | 1.462 mW | system |
-| Phase margin, 16 ohm, OUT at 0 and +/-0.6 V | at least 55 deg | 60.6 deg | 61.5 deg | 58.9 deg | loop |
-| Phase margin, 200 pF, OUT at 0 and +/-0.6 V | at least 55 deg | 71.8 deg | 73.8 deg | 70.4 deg | loop |
-| Bias start-up, enable to half current | at most 50 us | 0.069 us | 0.133 us | 0.039 us | startup |
-| Largest output during the trim search, tone on IN | at most 25 mV | 8.4 mV | 8.4 mV | 5.3 mV | system |
-| Largest output from EN to READY, tone on IN | at most 25 mV | 661 mV (missed) | 785 mV (missed) | 550 mV (missed) | system |
+@@TABLE@@
 
-Phase margins are the lowest of the three hold points. The loop bench also
-gives the current of the conducting output pair at each hold point, 0.25 to
-0.59 mA over the corners with the 200 pF load at +/-0.6 V. The noise shares
-at tt are 51% from the input pair, 20% from the resistors, 16% from the
-stage-1 sinks, 5% from the trim DAC and 9% from the rest. The last two rows
-are the project's own: a tone already playing when EN rises must not reach
-the load during the search, and the output must not step at enable. The
-step at enable is still open.
+The drawn core alone (`signoff run signoff/core.toml`, same CI run) passes
+DRC and LVS on both cells. Its rows are the handover's switching point
+against VSW (@@HO@@) and the low stage's drive at |VDS| = 0.18 V, gate at the
+far high rail (@@DRIVE@@), judged also at ss_hot (ss, 85 C, 1.35 V, low
+rails 0.54 V), where the low pMOS is weakest.
 
 THD+N is the transient THD over two 1 kHz cycles after 0.5 ms of settling,
 with the trim code applied as a pin, plus the output noise integrated from
-.noise from 20 Hz to 20 kHz at the same corner.
+.noise from 20 Hz to 20 kHz at the same corner. The phase margins at +/-VSW
+are read at the crossover above the slow right-half-plane pole that the
+handover adds there, whose frequency the loop bench prints.
+
+Each block's short benches were also run outside CI at seven crossings of
+the supply, temperature, process and passive ranges; `doc/crossings.rst`
+holds that table and its misses.
 
 Figures that are not met, and parts not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
@@ -110,7 +98,7 @@ reasons in `signoff/pending`, which CI prints.
 ## 4 Set-up and use
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem,
-Icarus Verilog, Python 3 with the packages of `requirements.txt`, and the
+KLayout, Icarus Verilog, Python 3 with the packages of `requirements.txt`, and the
 sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff`
 is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
@@ -137,10 +125,11 @@ make test
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells, `xschem/draw/` device lists of the drawn sheets |
+| `layout/` | KLayout script of the drawn output core |
 | `spice/` | assembly levels |
 | `rtl/` | sequencer |
 | `benches/` | ngspice decks |
 | `meas/` | measurement code for the benches' post scripts |
 | `tests/` | pytest tests of the measurement code |
-| `signoff/` | configuration, the locked limits copy and the pending list |
-| `doc/` | design review and design failures |
+| `signoff/` | configurations (`hpdrv.toml` for the channel, `core.toml` for the drawn core), the locked limits copy and the pending list |
+| `doc/` | design review, design failures, crossings and the core layout picture |
