@@ -18,6 +18,10 @@
 .include $ROOT/spice/amp.spice
 .include $ROOT/spice/channel.spice
 
+* KLU: the default solver takes minutes for each gmin-stepped operating point
+* at ss_cold, and this deck solves four of them (op, two ac, the step).
+.option klu
+
 .param switchpoint = 0
 .param vstep       = 5m
 
