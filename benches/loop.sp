@@ -19,8 +19,9 @@
 .include $ROOT/spice/channel.spice
 
 * KLU: the default solver takes minutes for each gmin-stepped operating point
-* at ss_cold, and this deck solves four of them (op, two ac, the step).
-.option klu
+* at ss_cold, and this deck solves four of them (op, two ac, the step). With
+* KLU the 200 pF hold at 0 V needs gmin stepped in smaller factors.
+.option klu gminfactor=2
 
 .param switchpoint = 0
 .param vstep       = 5m
