@@ -65,28 +65,73 @@ bench runs in ngspice through d_cosim and Icarus Verilog.
 
 ## 3 Results
 
-The table gives the figures of the `signoff run signoff/hpdrv.toml` in
-`.ci/run` on a clean clone on 2026-12-22, at the corners of the limits file
-(tt: 1.5 V, 27 C; ss_cold: 1.35 V, -40 C; ff_hot: 1.65 V, 85 C). Every
-channel bench simulates the output core (outstage and handover) from its
-extracted layout and the other blocks from their schematics; the last column
-says which. Rows with 30 samples are mismatch runs with fixed seeds. A later
-checkout's own figures are those of its `signoff run`, written to
+The table gives the figures of the repaired channel at the corners of the
+limits file (tt: 1.5 V, 27 C; ss_cold: 1.35 V, -40 C; ff_hot: 1.65 V, 85 C).
+Every channel bench simulates the output core (outstage and handover) from
+its extracted layout and the other blocks from their schematics. The runs
+are named in the last column:
+
+- A: the `signoff run` of `.ci/run` on a clean clone of the final circuit on
+  2026-12-22, whose THD and noise benches finished before the run was
+  stopped for time;
+- B: `signoff sim` of one bench at its corners on the working tree of the
+  final circuit on 2026-12-22;
+- C: `signoff sim` on the working tree on 2026-12-22 before the rail guard's
+  series switches (the guard's first cut);
+- D: the trim bench with the separate DAC units and the latched decisions,
+  30 fixed-seed samples a corner, run by plain ngspice with signoff's headers
+  on the netlists of 2026-12-21 23:49, schematic throughout, before the
+  output hold-off took its final form; not yet rerun on the final circuit;
+- E: the CI run of 2026-12-21 on the first cut, for blocks that have not
+  changed since (bias, comparator, lsdown).
+
+A later checkout's own figures are those of its `signoff run`, written to
 `build/signoff/hpdrv/spec/table.md`.
 
-@@TABLE@@
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| THD+N, 1 mW into 32 ohm | at most -70 dB | -89.5 dB | -86.5 dB | -87.8 dB | A |
+| THD+N, 10 mW into 32 ohm, through the handover | at most -60 dB | -91.3 dB | -78.7 dB | -92.3 dB | A |
+| THD+N, 1 mW into 16 ohm | at most -65 dB | -86.7 dB | -86.1 dB | -84.8 dB | A |
+| THD+N, 10 mW into 32 ohm, stretch | at most -80 dB | -91.3 dB | -78.7 dB (missed) | -92.3 dB | A |
+| Output noise, 20 Hz to 20 kHz | at most 12 uVrms at tt | 5.78 uVrms | | | A |
+| Offset after trim, 30 samples | -2 to +2 mV | -0.32 to +0.43 mV | -0.25 to +0.30 mV | -0.30 to +0.40 mV | D |
+| Offset before trim, sigma of 30 | at most 5 mV | 0.48 mV | 0.46 mV | 0.56 mV | D |
+| Comparator offset, sigma of 30 | at most 0.4 mV | 0.163 mV | 0.139 mV | 0.206 mV | E |
+| Bias start-up, enable to half current | at most 50 us | 0.069 us | 0.133 us | 0.039 us | E |
+| Phase margin, 16 ohm, OUT at 0 and +/-0.6 V | at least 55 deg | 61.6 deg | 62.5 deg | 59.7 deg | C (tt), B |
+| Phase margin, 200 pF, OUT at 0 and +/-0.6 V | at least 55 deg | 71.8 deg | 73.9 deg | 70.4 deg | C (tt), B |
+| Phase margin, 16 ohm, OUT at +/-VSW | at least 55 deg | 67.6 deg | 71.5 deg (+VSW; -VSW unfinished) | 65.2 deg | C (tt), B |
+| Phase margin, 200 pF, OUT at +/-VSW | at least 55 deg | 73.3 deg | 73.8 deg | 68.5 deg | C (tt), B |
+| Largest output, ENA to 30 us after DRIVE, +/-3 mV at stage 1 | at most 25 mV | 28.5 mV (missed) | 25.4 mV (missed) | 27.0 mV (missed) | B |
+| Reverse current into the low rails at clipping | at most 1 mA | 0 mA | 20.4 mA (missed) | 0 mA | C (tt, ff_hot), B |
+| Fold-back at clipping | at most 10 mV | 0.15 mV | 222 mV (missed) | 2.97 mV | C (tt, ff_hot), B |
 
-The drawn core alone (`signoff run signoff/core.toml`, same CI run) passes
-DRC and LVS on both cells. Its rows are the handover's switching point
-against VSW (@@HO@@) and the low stage's drive at |VDS| = 0.18 V, gate at the
-far high rail (@@DRIVE@@), judged also at ss_hot (ss, 85 C, 1.35 V, low
-rails 0.54 V), where the low pMOS is weakest.
+The system bench (enable to calibrated output, gain, quiescent power, the
+output during the search and from EN to READY, all through the sequencer)
+was started at all three corners on the final circuit in run B but had not
+finished when this table was written, so its rows have no figure here; the
+CI run of a checkout prints them. On the first cut the calibration took
+146.2 us and the quiescent power was 0.986 mW at tt (run E).
+
+Phase margins are the lowest of the hold points. At +/-VSW the loop bench
+reads the margin at the crossover above the slow right-half-plane pole that
+the handover adds there (23 Hz at +VSW and 57 Hz at -VSW into 16 ohm at tt,
+none into 200 pF). The noise shares at tt are 51% from the input pair, 20%
+from the resistors, 16% from the stage-1 sinks, 5% from the trim DAC and 9%
+from the rest.
+
+The drawn core alone (`signoff run signoff/core.toml`, run A) ends in
+SIGNOFF PASS: zero DRC errors and an LVS match on both cells, the handover's
+switching point within +/-0.25 mV of VSW (a matched pair, printed near
+zero), and the low stage's drive at |VDS| = 0.18 V with the gate at the far
+high rail at least 11.3 mA, judged also at ss_hot (ss, 85 C, 1.35 V, low
+rails 0.54 V), where the low pMOS is weakest. Its layout is pictured in
+`doc/core_layout.png`.
 
 THD+N is the transient THD over two 1 kHz cycles after 0.5 ms of settling,
 with the trim code applied as a pin, plus the output noise integrated from
-.noise from 20 Hz to 20 kHz at the same corner. The phase margins at +/-VSW
-are read at the crossover above the slow right-half-plane pole that the
-handover adds there, whose frequency the loop bench prints.
+.noise from 20 Hz to 20 kHz at the same corner.
 
 Each block's short benches were also run outside CI at seven crossings of
 the supply, temperature, process and passive ranges; `doc/crossings.rst`
