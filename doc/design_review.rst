@@ -176,7 +176,7 @@ reading of the repairs for F1 and F2 is entered as G1 to G4.
        below IHO was tried first and oscillated at the handover
        (``doc/failures.rst``). Open at ss_cold, where the guard pairs have
        no headroom between the high and the low rail.
-     - bench ``clip``, rows ``clip_reverse`` and ``clip_foldback``, every
+     - bench ``clip``, rows ``clip_reverse_current`` and ``clip_foldback``, every
        corner
    * - F3
      - The trim DAC's binary weights were ``m=`` copies of one unit, which
