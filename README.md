@@ -109,9 +109,10 @@ A later checkout's own figures are those of its `signoff run`, written to
 
 The system bench (enable to calibrated output, gain, quiescent power, the
 output during the search and from EN to READY, all through the sequencer)
-was started at all three corners on the final circuit in run B but had not
-finished when this table was written, so its rows have no figure here; the
-CI run of a checkout prints them. On the first cut the calibration took
+was started at all three corners on the final circuit in run B, on a
+machine shared with other runs, and stopped at its 45-minute limit after
+about 35 CPU-minutes each, so its rows have no figure here. Its limit is now
+60 minutes; the CI run of a checkout prints them. On the first cut the calibration took
 146.2 us and the quiescent power was 0.986 mW at tt (run E).
 
 Phase margins are the lowest of the hold points. At +/-VSW the loop bench
