@@ -7,10 +7,11 @@
 .include $ROOT/spice/channel.spice
 
 * The 1 Tohm shunt lets both operating points (32 ohm and 16 ohm) converge
-* by gmin stepping, without the transient fallback. A 10 fF capacitor is added
-* on every node, because without it the tone stops with "timestep too small"
-* at 0.49 ms, as OUT comes back through -VSW after the negative clip.
-.option rshunt=1e12 cshunt=1e-14
+* by gmin stepping, without the transient fallback. The tone stopped with
+* "timestep too small" as OUT came back through -VSW after the negative clip
+* (0.49 ms at tt, 0.40 ms at ff_hot with the extracted core) under the
+* default solver, so the deck runs KLU with 10 fF on every node.
+.option rshunt=1e12 cshunt=1e-14 klu
 
 .param dvdd      = {-vdd + vdig}
 .param tone_peak = 1.6

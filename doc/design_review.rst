@@ -155,10 +155,11 @@ reading of the repairs for F1 and F2 is entered as G1 to G4.
        the high nMOS sank about 20 mA into 32 ohm, before the bias and
        stage 1 had settled and the loop was in control.
      - serious
-     - The output gates are held at their off rails until the sequencer's
-       ``drive`` output rises, 72 cycles after ``ena``, through one more
-       lsup. Until then V1 is held at a replica of the stage-2 idle point and
-       the class-AB control is preset at idle (G1).
+     - The output stage is held until the sequencer's ``drive`` output
+       rises, 72 cycles after ``ena``, through one more lsup: the high gates
+       at their off rails, the low gates at replicas of their idle level.
+       Until then V1 is held at a replica of the stage-2 idle point and the
+       class-AB control is preset at idle (G1).
      - rows ``enable_quiet`` (system bench) and ``enable_quiet_offset``
        (enable bench, +/-3 mV at the stage-1 input), every corner
    * - F2
@@ -174,8 +175,9 @@ reading of the repairs for F1 and F2 is entered as G1 to G4.
        of the gate drive, so it only acts where the handover has turned the
        low device off at VSW already (G3). The limit of the low gate's drive
        below IHO was tried first and oscillated at the handover
-       (``doc/failures.rst``). Open at ss_cold, where the guard pairs have
-       no headroom between the high and the low rail.
+       (``doc/failures.rst``). The pair comparing with VPL is nMOS and the
+       one comparing with VNL is pMOS, so both work with 0.81 V between the
+       high and the low rail at ss_cold.
      - bench ``clip``, rows ``clip_reverse_current`` and ``clip_foldback``, every
        corner
    * - F3

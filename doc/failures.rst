@@ -82,19 +82,44 @@ Rail guard losing to the sink at ss_cold
    slowed the 10 mW runs, because the raised sink node drove the handover's
    pass device backwards into the pair. The guard now opens the low gate's
    sink path with a switch in series with its cascode, and the source path
-   on the nMOS side. The miss at ss_cold stays (20.4 mA, 222 mV of fold-back,
-   from a clip run of that circuit): there the pair of the positive guard,
-   a pMOS pair tailed from VPH, has only VPH - VPL = 0.81 V for its tail and
-   input devices and never trips, and the negative guard's nMOS pair has the
-   same squeeze against VNH. The guard pairs must change type (an nMOS pair
-   for the comparison with VPL, a pMOS pair for VNL).
+   on the nMOS side. At ss_cold that circuit still let 20.4 mA into VPL with
+   222 mV of fold-back: the pair of the positive guard, a pMOS pair tailed
+   from VPH, had only VPH - VPL = 0.81 V for its tail and input devices and
+   never tripped, and the negative guard's nMOS pair had the same squeeze
+   against VNH.
+
+Guard pairs without headroom at ss_cold
+   The pairs changed type. The positive guard compares OUT with VPL on an
+   nMOS pair tailed from VNH, and its output is the current of the VPL side,
+   mirrored into a 1.9 uA load, so it trips about 40 mV below VPL. The
+   negative guard is its mirror image on a pMOS pair. The clip bench then
+   gave no reverse current at tt, ss_cold and ff_hot, with 0.74, 0.19 and
+   2.97 mV of fold-back.
 
 Output step at enable
    When ENA rose, OUT stepped by 0.66 V at tt (0.78 V ss_cold, 0.55 V
    ff_hot) for about 3 us and drew tens of mA from VPH into 32 ohm, while
-   the bias and the stage-1 output settled. The output gates are now held at
-   their off rails until DRIVE, 72 cycles after ENA, with V1 held at an idle
-   replica and the class-AB control preset.
+   the bias and the stage-1 output settled. The output stage is now held
+   until DRIVE, 72 cycles after ENA, with V1 held at an idle replica and the
+   class-AB control preset.
+
+Release kick at DRIVE
+   With all four output gates held at their off rails until DRIVE, the
+   release kicked OUT by about 22 mV (28.5 mV with -3 mV of stage-1 offset
+   at tt, 27.0 mV at ff_hot). At the release the class-AB loop senses no
+   output current, drives both low gates hard and overshoots them (GPL to
+   -0.6 V for -0.41 V at idle). Three circuits were tried at tt with -3 mV:
+   holding the low gates at VPL and VNL instead of the high rails (39.3 mV),
+   releasing the high gates 5 us after the low ones (45.0 mV, the low release
+   alone), and leaving the high gates free (1.13 V). The low gates are now
+   held at idle replicas until DRIVE: a diode-connected copy of each low
+   device at 1/5 of its width, fed 80 uA from ENA to DRIVE, is switched onto
+   the gate. The release then moves OUT by 0.2 mV. The largest step moves to
+   ENA, where the gates leave their rails for the replica levels, the
+   nMOS first, and where stage 2 is off for 5 us while V1 settles, so that
+   the gate nodes push their 15 uA sources into the switches. Switches of
+   16 um (nMOS) and 40 um (pMOS) bring it to 15.7 mV at tt, 10.5 mV at
+   ss_cold and 21.3 mV at ff_hot.
 
 V1 replica off by 39 mV
    A diode-connected copy of the stage-2 input device, fed from a 0.6 um
@@ -124,7 +149,10 @@ Clip bench stopping at the negative clip
    The 1.6 V tone stopped with "timestep too small" at 0.49 ms, as OUT came
    back through -VSW after the negative clip, on a static node of a level
    shifter. The same circuit passed that point in a run that saved every
-   node. A 10 fF capacitor on every node (``cshunt``) lets the run finish.
+   node. A 10 fF capacitor on every node (``cshunt``) let the run finish on
+   the schematic. With the extracted core it stopped again, at 0.49 ms at tt
+   and 0.40 ms at ff_hot, and the deck now runs KLU, which passes every
+   corner.
 
 2. Bias, trim DAC and comparator
 --------------------------------
@@ -189,6 +217,19 @@ System operating point
    The whole channel has no converging operating point, and the transient
    fallback stopped on a singular matrix in the handover. The system bench
    ramps the rails from zero over 2 us and starts with ``uic``.
+
+System bench past its time limit
+   The 1.4 ms run took about 35 CPU-minutes a corner and stopped at its time
+   limit on a loaded machine. The tone now ends at its zero crossing at
+   0.5 ms, the idle window is 0.55 to 0.8 ms, and the deck runs KLU with a
+   relative tolerance of 1e-3, which takes 12 minutes a corner.
+
+Trim bench at a relative tolerance of 1e-3
+   To shorten CI, the trim deck was run at a relative tolerance of 1e-3. It
+   gave the same offsets at tt in 40% of the time, but the second sample at
+   ff_hot stopped with "timestep too small" at IN 2 us after ENA, with and
+   without KLU. At 3e-4 that sample finished. The deck keeps the tolerance
+   of the configuration (1e-4).
 
 d_cosim outputs before the first event
    d_cosim holds its outputs at 0 until the first input event (the first

@@ -53,10 +53,14 @@ def main():
               f"out of VNL up to {max(0.0, np.max(-i_vnl)) * 1e3:.4g} mA, "
               f"fold-back {fold[label] * 1e3:.4g} mV")
 
-    _, v_in, v_out, _, _ = ramp
     emit("reverse_ma", max(reverse.values()) * 1e3)
     emit("foldback_mv", max(fold.values()) * 1e3)
-    emit("swing16_v", tracking_swing(v_in, v_out))
+
+    # OUT from its level at IN = 0, so the untrimmed offset at code 32 does
+    # not count against 1% of a small IN
+    _, v_in, v_out, _, _ = ramp
+    offset = v_out[np.argmin(np.abs(v_in))]
+    emit("swing16_v", tracking_swing(v_in, v_out - offset))
 
 
 if __name__ == "__main__":
