@@ -12,11 +12,11 @@ from meas.wave import read_vectors
 # Bench timing
 # ----------------------------------------------------------------------------
 TONE_HZ       = 1e3
-TONE_END      = 1.0e-3
-IDLE_START    = 1.1e-3
-IDLE_END      = 1.4e-3
+TONE_END      = 0.5e-3
+IDLE_START    = 0.55e-3
+IDLE_END      = 0.8e-3
 UNMUTE_SETTLE = 50e-6
-MIN_WINDOW    = 0.25e-3
+MIN_WINDOW    = 0.2e-3
 OFFSET_LIMIT  = 2e-3
 SEARCH_TIME   = 48e-6
 

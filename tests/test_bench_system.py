@@ -9,7 +9,7 @@ from meas import bench_system
 from meas.report import MeasureError
 
 STEP = 1e-6
-T = np.arange(0, 1.4e-3 + STEP / 2, STEP)
+T = np.arange(0, 0.8e-3 + STEP / 2, STEP)
 VDD, VLV, VDIG = 1.5, 0.6, 1.2
 HIGH, LOW = -VDD + VDIG, -VDD
 
@@ -20,7 +20,7 @@ def logic(level):
 
 def make_run(folder, gain=-0.995, offset=0.7e-3, code=26, t_ready=156.2e-6, calibration=None,
              currents=(-100e-6, 100e-6, -200e-6, 200e-6, -1e-6)):
-    tone = np.where(T < 1e-3, 0.8 * np.sin(2 * np.pi * 1e3 * T), 0.0)
+    tone = np.where(T < 0.5e-3, 0.8 * np.sin(2 * np.pi * 1e3 * T), 0.0)
     ready = np.zeros_like(T, dtype=bool) if t_ready is None else T >= t_ready
     out = np.where(ready, gain * tone + offset, 0.0)
     if calibration is not None:
@@ -87,9 +87,9 @@ def test_largest_output_during_calibration(tmp_path, monkeypatch, capsys, steps,
 
 def test_tone_during_calibration_is_seen(tmp_path, monkeypatch, capsys):
     leak = 0.8 * 0.8 * np.sin(2 * np.pi * 1e3 * T)
-    make_run(tmp_path, t_ready=300e-6)
+    make_run(tmp_path, t_ready=245e-6)
     data = np.loadtxt(tmp_path / "system.txt")
-    during = (T > 10e-6) & (T < 300e-6)
+    during = (T > 10e-6) & (T < 245e-6)
     data[during, 3] = leak[during]
     np.savetxt(tmp_path / "system.txt", data, fmt="%.12e")
     assert run(tmp_path, monkeypatch, capsys)["vout_cal_mv"] == pytest.approx(640, rel=2e-3)
@@ -133,7 +133,7 @@ def test_short_run_fails(tmp_path, monkeypatch):
     make_run(tmp_path)
     path = tmp_path / "system.txt"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:1100]) + "\n")
+    path.write_text("\n".join(lines[:700]) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         bench_system.main()
