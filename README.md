@@ -8,10 +8,10 @@ class-AB control ahead of a low and a high common-source output stage, with a
 differential pair per polarity steering its current between the two stages'
 gates around +/-0.40 V) keeps THD+N low through the change of rails. At
 enable, a SystemVerilog sequencer mutes the input, starts the bias and the
-amplifier with the output devices held off, releases them 72 cycles later
-through its DRIVE output, trims the output offset with a 6-bit current DAC
+amplifier with the output stage held at idle (high devices off, low gates on
+idle replicas), releases it 72 cycles later through its DRIVE output, trims the output offset with a 6-bit current DAC
 and an offset comparator, then unmutes. A rail guard turns a low output
-device off once OUT comes within about 35 mV of its low rail, so a clipped
+device off once OUT comes within about 40 mV of its low rail, so a clipped
 output draws no current backwards from the low rails.
 
 Every analog block is a transistor-level xschem schematic on the kit's
@@ -48,7 +48,7 @@ larger cells are drawn from the device lists in `xschem/draw/`
 |---|---|
 | bias | self-starting beta multiplier, 5 uA outputs, PTAT plus VGS/R reference for the DAC |
 | stage1 | pMOS-input folded cascode, 1500 um2 input devices |
-| driver | second stage with the class-AB minimum selector ahead of the low/high split, output hold-off until DRIVE with V1 held at an idle replica, rail guard of the low gates |
+| driver | second stage with the class-AB minimum selector ahead of the low/high split, output stage held until DRIVE (high gates off, low gates on idle replicas, V1 on an idle replica), rail guard of the low gates |
 | outstage | low (VPL/VNL) and high (VPH/VNH) common-source stages, inner Miller capacitors; drawn |
 | handover | two pairs against +VSW and -VSW, IHO = 10 uA each; drawn |
 | vswitch | rppd dividers, VSW = 2/3 VLV, cut by ENA while disabled |
