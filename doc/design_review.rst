@@ -201,9 +201,10 @@ reading of the repairs for F1 and F2 is entered as G1 to G4.
      - serious
      - thd and noise converge by gmin stepping at every corner. The loop
        bench failed at 200 pF because the handover's off branches had only
-       2 uA bleeds; with 4 uA every hold point at tt converges by gmin
-       stepping, and its closed-loop step refuses a run whose operating
-       point was not settled. The other corners are judged by the CI run.
+       2 uA bleeds; with 4 uA, and every hold point started from OUT at
+       its hold level and the other nodes at the settled tt solution, every
+       hold point at tt converges by gmin stepping. Open at ss_cold, where
+       three hold points still fall back and the step check rejects them.
      - rows ``output_noise``, the THD+N rows and the phase-margin rows
    * - F6
      - No row held the loop at OUT = +/-VSW, where both stages conduct and

@@ -231,6 +231,18 @@ Trim bench at a relative tolerance of 1e-3
    without KLU. At 3e-4 that sample finished. The deck keeps the tolerance
    of the configuration (1e-4).
 
+Trim stalls after ENA with the replica hold
+   With the low gates held at their idle replicas, one of 90 trim samples in
+   the CI run of 2026-12-22 (tt, sample 19) stopped with "timestep too small"
+   at IN 2 us after ENA, as the ff_hot sample above did at 1e-3. Not mended
+   yet.
+
+Loop hold points at -0.6 V at ss_cold
+   Started from the settled tt solution, the hold points at -0.6 V (16 ohm
+   and 200 pF) and at +VSW into 200 pF at ss_cold still reached their
+   operating point only through the transient fallback, and the step check
+   rejected them (-3.8 mV for +4.98 mV) in the same CI run. Not mended yet.
+
 d_cosim outputs before the first event
    d_cosim holds its outputs at 0 until the first input event (the first
    clock edge), so MUTE reads 0 and CODE 0 while EN is low. This is harmless

@@ -65,25 +65,19 @@ bench runs in ngspice through d_cosim and Icarus Verilog.
 
 ## 3 Results
 
-The table gives the figures of the repaired channel at the corners of the
-limits file (tt: 1.5 V, 27 C; ss_cold: 1.35 V, -40 C; ff_hot: 1.65 V, 85 C).
-Every channel bench simulates the output core (outstage and handover) from
-its extracted layout and the other blocks from their schematics. The runs
-are named in the last column:
+The table gives the figures of the channel at the corners of the limits file
+(tt: 1.5 V, 27 C; ss_cold: 1.35 V, -40 C; ff_hot: 1.65 V, 85 C). Every
+channel bench simulates the output core (outstage and handover) from its
+extracted layout and the other blocks from their schematics. The runs are
+named in the last column:
 
-- A: the `signoff run` of `.ci/run` on a clean clone of the final circuit on
-  2026-12-22, whose THD and noise benches finished before the run was
-  stopped for time;
-- B: `signoff sim` of one bench at its corners on the working tree of the
-  final circuit on 2026-12-22;
-- C: `signoff sim` on the working tree on 2026-12-22 before the rail guard's
-  series switches (the guard's first cut);
-- D: the trim bench with the separate DAC units and the latched decisions,
-  30 fixed-seed samples a corner, run by plain ngspice with signoff's headers
-  on the netlists of 2026-12-21 23:49, schematic throughout, before the
-  output hold-off took its final form; not yet rerun on the final circuit;
-- E: the CI run of 2026-12-21 on the first cut, for blocks that have not
-  changed since (bias, comparator, lsdown).
+- A: the `signoff run` of `.ci/run` on a clean clone of this circuit on
+  2026-12-22 (started 09:12 UTC);
+- B: `signoff sim` of one bench at its corners on the working tree of this
+  circuit on 2026-12-22; the clip figure at ff_hot comes from the same deck
+  run by plain ngspice on the netlists that signoff wrote for that corner;
+- C: the loop bench at ss_cold and ff_hot on this circuit on 2026-12-22,
+  before its operating points were started from a settled solution.
 
 A later checkout's own figures are those of its `signoff run`, written to
 `build/signoff/hpdrv/spec/table.md`.
@@ -93,34 +87,37 @@ A later checkout's own figures are those of its `signoff run`, written to
 | THD+N, 1 mW into 32 ohm | at most -70 dB | -89.5 dB | -86.5 dB | -87.8 dB | A |
 | THD+N, 10 mW into 32 ohm, through the handover | at most -60 dB | -91.3 dB | -78.7 dB | -92.3 dB | A |
 | THD+N, 1 mW into 16 ohm | at most -65 dB | -86.7 dB | -86.1 dB | -84.8 dB | A |
-| THD+N, 10 mW into 32 ohm, stretch | at most -80 dB | -91.3 dB | -78.7 dB (missed) | -92.3 dB | A |
-| Output noise, 20 Hz to 20 kHz | at most 12 uVrms at tt | 5.78 uVrms | | | A |
-| Offset after trim, 30 samples | -2 to +2 mV | -0.32 to +0.43 mV | -0.25 to +0.30 mV | -0.30 to +0.40 mV | D |
-| Offset before trim, sigma of 30 | at most 5 mV | 0.48 mV | 0.46 mV | 0.56 mV | D |
-| Comparator offset, sigma of 30 | at most 0.4 mV | 0.163 mV | 0.139 mV | 0.206 mV | E |
-| Bias start-up, enable to half current | at most 50 us | 0.069 us | 0.133 us | 0.039 us | E |
-| Phase margin, 16 ohm, OUT at 0 and +/-0.6 V | at least 55 deg | 61.6 deg | 62.5 deg | 59.7 deg | C (tt), B |
-| Phase margin, 200 pF, OUT at 0 and +/-0.6 V | at least 55 deg | 71.8 deg | 73.9 deg | 70.4 deg | C (tt), B |
-| Phase margin, 16 ohm, OUT at +/-VSW | at least 55 deg | 67.6 deg | 71.5 deg (+VSW; -VSW unfinished) | 65.2 deg | C (tt), B |
-| Phase margin, 200 pF, OUT at +/-VSW | at least 55 deg | 73.3 deg | 73.8 deg | 68.5 deg | C (tt), B |
-| Largest output, ENA to 30 us after DRIVE, +/-3 mV at stage 1 | at most 25 mV | 28.5 mV (missed) | 25.4 mV (missed) | 27.0 mV (missed) | B |
-| Reverse current into the low rails at clipping | at most 1 mA | 0 mA | 20.4 mA (missed) | 0 mA | C (tt, ff_hot), B |
-| Fold-back at clipping | at most 10 mV | 0.15 mV | 222 mV (missed) | 2.97 mV | C (tt, ff_hot), B |
+| Output noise, 20 Hz to 20 kHz | at most 12 uVrms at tt | 5.78 uVrms |  |  | A |
+| Bias start-up, enable to half current | at most 50 us | 0.069 us | 0.133 us | 0.039 us | A |
+| Calibration time, EN to READY | at most 200 us | 146.2 us | 146.2 us | 146.2 us | B |
+| Gain after calibration, 1 kHz into 32 ohm | -0.99 to -1.01 at tt, -0.98 to -1.02 | -0.99995 | -0.99981 | -1.00000 | B |
+| Quiescent power, calibrated | at most 1.9 mW at tt | 1.037 mW | 0.655 mW | 1.539 mW | B |
+| Largest output during the trim search | at most 25 mV | 8.45 mV | 8.48 mV | 5.29 mV | B |
+| Largest output, EN to READY | at most 25 mV | 8.45 mV | 10.48 mV | 18.37 mV | B |
+| Largest output, ENA to 30 us after DRIVE, +/-3 mV at stage 1 | at most 25 mV | 15.7 mV | 10.5 mV | 21.3 mV | B |
+| Phase margin, 16 ohm, OUT at 0 and +/-0.6 V | at least 55 deg | 61.6 deg | 62.5 deg | 59.7 deg | B (tt), C |
+| Phase margin, 200 pF, OUT at 0 and +/-0.6 V | at least 55 deg | 71.8 deg | 73.9 deg | 70.4 deg | B (tt), C |
+| Phase margin, 16 ohm, OUT at +/-VSW | at least 55 deg | 67.7 deg | 70.2 deg | 65.2 deg | B (tt), C |
+| Phase margin, 200 pF, OUT at +/-VSW | at least 55 deg | 73.3 deg | 73.8 deg | 68.5 deg | B (tt), C |
+| Reverse current into the low rails at clipping | at most 1 mA | 0 mA | 0 mA | 0 mA | B |
+| Fold-back at clipping | at most 10 mV | 0.74 mV | 0.19 mV | 2.97 mV | B |
 
-The system bench (enable to calibrated output, gain, quiescent power, the
-output during the search and from EN to READY, all through the sequencer)
-was started at all three corners on the final circuit in run B, on a
-machine shared with other runs, and stopped at its 45-minute limit after
-about 35 CPU-minutes each, so its rows have no figure here. Its limit is now
-60 minutes; the CI run of a checkout prints them. On the first cut the calibration took
-146.2 us and the quiescent power was 0.986 mW at tt (run E).
+Run A failed. One of the 90 trim samples (tt, sample 19) stopped with
+"timestep too small" at IN 2 us after ENA, where the low gates move onto
+their idle replicas, so the trim and offset rows have no figure from it. At
+ss_cold the loop bench reached three hold points (-0.6 V into 16 ohm and
+into 200 pF, +VSW into 200 pF) only through ngspice's transient fallback and
+rejected them by its step check. The stretch target of -80 dB at 10 mW into
+32 ohm is missed at ss_cold (-78.7 dB). Comparator offset sigma in run A:
+0.139 to 0.206 mV (at most 0.4 mV).
 
 Phase margins are the lowest of the hold points. At +/-VSW the loop bench
 reads the margin at the crossover above the slow right-half-plane pole that
-the handover adds there (23 Hz at +VSW and 57 Hz at -VSW into 16 ohm at tt,
-none into 200 pF). The noise shares at tt are 51% from the input pair, 20%
-from the resistors, 16% from the stage-1 sinks, 5% from the trim DAC and 9%
-from the rest.
+the handover adds there (18 Hz at +VSW and 57 Hz at -VSW into 16 ohm at tt,
+none into 200 pF). The largest output at enable now occurs at ENA, where the
+low gates leave their rails for the idle replica levels; the release at
+DRIVE moves OUT by 0.2 mV. Into 16 ohm, OUT follows -IN within 1% up to
+0.86 V at tt, 0.71 V at ss_cold and 0.89 V at ff_hot (run B).
 
 The drawn core alone (`signoff run signoff/core.toml`, run A) ends in
 SIGNOFF PASS: zero DRC errors and an LVS match on both cells, the handover's
@@ -135,8 +132,11 @@ with the trim code applied as a pin, plus the output noise integrated from
 .noise from 20 Hz to 20 kHz at the same corner.
 
 Each block's short benches were also run outside CI at seven crossings of
-the supply, temperature, process and passive ranges; `doc/crossings.rst`
-holds that table and its misses.
+the supply, temperature, process and passive ranges. `doc/crossings.rst`
+holds that table and its misses: every figure obtained is within its limit,
+but the clip bench at three crossings, the 10 mW THD bench at two and nine
+loop hold points gave no figure, because ngspice stopped or reached an
+operating point only through its transient fallback.
 
 Figures that are not met, and parts not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
