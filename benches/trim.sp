@@ -25,7 +25,15 @@
 
 * A 100 fF capacitor is added on every node, because without it the transient
 * stalls at enable or at a MUTE edge in about one sample of three (time step
-* too small at OUT or IN).
+* too small at OUT or IN). With it, about one sample in 30 to 90 still stops
+* at IN 1.9 to 2.2 us after ENA, where stage 1's fold sinks come on and its
+* tail falls by 0.8 V/us. A stopped sample stops at the same instant with
+* a step limit of 0.3, 0.4 or 0.45 us and with ITL4=100. KLU, or rshunt, or
+* an ABSTOL of 100 pA let the stopped samples run through, but each stopped
+* other samples (KLU 1 of 30, KLU with rshunt 1 of 30, ABSTOL 11 of 30), so
+* the stop follows the solver's rounding along a sample's path. The command
+* bench (meas/bench_trim.py) runs a stopped transient again with KLU, and
+* then with KLU and rshunt.
 .option cshunt=1e-13
 
 * ----------------------------------------------------------------------------

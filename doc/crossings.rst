@@ -15,8 +15,10 @@ move apart (high rails +/-1.5 V +/-10%, low rails +/-0.6 V +/-10%, -40 to
 of the channel were run at seven crossings of these ranges. Every run is one
 ``signoff sim`` of one bench at one crossing with ``--samples 0`` and one
 ngspice thread, on a scratch configuration that includes
-``signoff/hpdrv.toml`` and adds the crossings as corners. The runs were made
-on 2026-12-22 between 06:52 and 08:50 UTC. Each run is kept in its own folder
+``signoff/hpdrv.toml`` and adds the crossings as corners. The first pass
+was made on 2026-12-22 between 06:52 and 08:50 UTC; the loop bench was run
+again on the same day from 14:50 to 15:07 UTC, with its present deck, by two
+``signoff sim`` calls over several crossings each (one ngspice thread a run). Each run is kept in its own folder
 named after the crossing and the bench (for example
 ``build/run/cross2/x3-clip``), and its log is in ``build/run/cross2/logs``.
 
@@ -29,8 +31,8 @@ simulated from its extracted layout, which matched its schematic in LVS in
 every run. The other cells that a bench uses (bias, stage1, driver, vswitch,
 fbnet, trimdac, comparator, lsup and lsdown) came from their schematic
 netlists. Neither the netlists nor the layouts changed while the runs were
-made. The loop testbench was used in its version of 07:11 UTC, and every
-loop run used that same version.
+made. The loop deck of the first pass (its version of 07:11 UTC) was
+replaced before the second pass; the other benches did not change.
 
 The crossings are listed in the following table. VHV and VLV are the
 magnitudes of the high and low rail pairs, DVDD is the sequencer rail above
@@ -167,8 +169,13 @@ X2) leaves 5.8 mV to the limit.
 
 The loop bench holds OUT at 0 V and at +/-0.6 V, and for the rows at the
 switching points at +/-VSW (2/3 of VLV), into 16 ohm and into an open 200 pF
-load. Each figure in the following table is the lowest margin over the hold
-points of its row, and a hold point that gave no margin misses the row.
+load. Its deck adds 1 pA/V from every node to ground and uses the default
+solver (``doc/failures.rst``, loop hold points at ss_cold). With that deck
+the loop bench was run again at all seven crossings on 2026-12-22, at X3, X4,
+X5 and X7 from 14:50 to 14:58 UTC (``build/run/cross3/loop``) and at X1, X2
+and X6 from 14:59 to 15:07 UTC (``build/run/cross3/loop2``), on the same
+netlists and layouts as the runs above. Each figure in the following table
+is the lowest margin over the hold points of its row.
 
 .. list-table::
    :header-rows: 1
@@ -190,49 +197,49 @@ points of its row, and a hold point that gave no margin misses the row.
      - 65.3, met
      - 68.3, met
    * - X3
-     - no figure at -0.6 V, +0.6 V, missed
+     - 61.7, met
      - 72.0, met
-     - no figure at -VSW, missed
+     - 66.7, met
      - 72.4, met
    * - X4
-     - no figure at -0.6 V, missed
-     - no figure at -0.6 V, missed
+     - 61.4, met
+     - 71.6, met
      - 68.5, met
      - 73.1, met
    * - X5
-     - no figure at -0.6 V, missed
-     - no figure at -0.6 V, missed
-     - no figure at -VSW, missed
-     - no figure at +VSW, missed
+     - 60.6, met
+     - 70.5, met
+     - 65.0, met
+     - 70.5, met
    * - X6
      - 61.6, met
      - 73.3, met
      - 69.6, met
      - 72.0, met
    * - X7
-     - not run
-     - not run
-     - not run
-     - not run
+     - 62.0, met
+     - 73.4, met
+     - 70.2, met
+     - 74.8, met
 
 The margin, the right-half-plane pole that the bench states at the
 switching points, and the current of the conducting output pair are given
 for every hold point in the following table. OUT is the level that the
-operating point reached. The loop runs were made at X1 from 07:16 to 07:46,
-X3 from 07:17 to 07:53, X5 from 07:46 to 08:15, X2 from 07:53 to 08:10, X4
-from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
+operating point reached, and the last column says whether that operating
+point came through ngspice's transient fallback.
 
 .. list-table::
    :header-rows: 1
-   :widths: 9 9 10 11 12 13 13 11
+   :widths: 9 9 10 10 11 12 12 9 9
 
    * - Crossing
      - Load
      - Hold point
      - OUT (V)
      - Phase margin (deg)
-     - RHP pole (kHz)
+     - RHP pole (Hz)
      - Pair current (mA)
+     - Fallback
      - At least 55 deg
    * - X1
      - 16 ohm
@@ -241,6 +248,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 72.9
      - none
      - 0.377
+     - yes
      - met
    * - X1
      - 16 ohm
@@ -249,6 +257,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 61.9
      - none
      - 0.442
+     - no
      - met
    * - X1
      - 16 ohm
@@ -257,22 +266,25 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 75.8
      - none
      - 0.141
+     - no
      - met
    * - X1
      - 16 ohm
      - +VSW
      - 0.359
      - 69.9
-     - 0.216
+     - 216
      - 0.36
+     - no
      - met
    * - X1
      - 16 ohm
      - -VSW
      - -0.358
      - 69.2
-     - 0.217
+     - 217
      - 0.404
+     - yes
      - met
    * - X1
      - 200 pF
@@ -281,6 +293,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 73.9
      - none
      - 0.478
+     - no
      - met
    * - X1
      - 200 pF
@@ -289,6 +302,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 73.8
      - none
      - 0.458
+     - no
      - met
    * - X1
      - 200 pF
@@ -297,6 +311,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 73.9
      - none
      - 0.466
+     - no
      - met
    * - X1
      - 200 pF
@@ -305,6 +320,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 75.5
      - none
      - 0.423
+     - no
      - met
    * - X1
      - 200 pF
@@ -313,6 +329,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 75.2
      - none
      - 0.445
+     - no
      - met
    * - X2
      - 16 ohm
@@ -321,6 +338,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 68.2
      - none
      - 0.555
+     - no
      - met
    * - X2
      - 16 ohm
@@ -329,6 +347,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 59.3
      - none
      - 0.461
+     - no
      - met
    * - X2
      - 16 ohm
@@ -337,22 +356,25 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 66.8
      - none
      - 0.496
+     - no
      - met
    * - X2
      - 16 ohm
      - +VSW
      - 0.361
      - 65.9
-     - 3.32
+     - 3.32e+03
      - 0.426
+     - no
      - met
    * - X2
      - 16 ohm
      - -VSW
      - -0.355
      - 65.3
-     - 3.71
+     - 3.71e+03
      - 0.496
+     - no
      - met
    * - X2
      - 200 pF
@@ -361,6 +383,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 70.6
      - none
      - 0.593
+     - no
      - met
    * - X2
      - 200 pF
@@ -369,6 +392,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 70.6
      - none
      - 0.563
+     - no
      - met
    * - X2
      - 200 pF
@@ -377,14 +401,16 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 70.6
      - none
      - 0.562
+     - no
      - met
    * - X2
      - 200 pF
      - +VSW
      - 0.361
      - 68.3
-     - 3.36
+     - 3.36e+03
      - 0.511
+     - no
      - met
    * - X2
      - 200 pF
@@ -393,15 +419,17 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 72.7
      - none
      - 0.541
+     - no
      - met
    * - X3
      - 16 ohm
      - -0.6 V
-     - -0.584
+     - -0.597
+     - 69.6
      - none
-     - 
-     - 
-     - missed
+     - 0.421
+     - no
+     - met
    * - X3
      - 16 ohm
      - 0 V
@@ -409,31 +437,35 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 61.7
      - none
      - 0.404
+     - no
      - met
    * - X3
      - 16 ohm
      - +0.6 V
-     - 0.610
+     - 0.597
+     - 68.3
      - none
-     - 
-     - 
-     - missed
+     - 0.334
+     - no
+     - met
    * - X3
      - 16 ohm
      - +VSW
      - 0.438
      - 69.0
-     - 0.0364
+     - 36.4
      - 0.306
+     - no
      - met
    * - X3
      - 16 ohm
      - -VSW
-     - none
-     - none
-     - 
-     - 
-     - missed
+     - -0.438
+     - 66.7
+     - 52.2
+     - 0.385
+     - no
+     - met
    * - X3
      - 200 pF
      - -0.6 V
@@ -441,6 +473,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 72.0
      - none
      - 0.444
+     - no
      - met
    * - X3
      - 200 pF
@@ -449,6 +482,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 72.0
      - none
      - 0.412
+     - no
      - met
    * - X3
      - 200 pF
@@ -457,6 +491,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 72.1
      - none
      - 0.395
+     - no
      - met
    * - X3
      - 200 pF
@@ -465,6 +500,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 73.5
      - none
      - 0.381
+     - no
      - met
    * - X3
      - 200 pF
@@ -473,15 +509,17 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 72.4
      - none
      - 0.424
+     - no
      - met
    * - X4
      - 16 ohm
      - -0.6 V
-     - -0.584
+     - -0.597
+     - 69.9
      - none
-     - 
-     - 
-     - missed
+     - 0.43
+     - no
+     - met
    * - X4
      - 16 ohm
      - 0 V
@@ -489,6 +527,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 61.4
      - none
      - 0.393
+     - no
      - met
    * - X4
      - 16 ohm
@@ -497,31 +536,35 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 69.4
      - none
      - 0.309
+     - no
      - met
    * - X4
      - 16 ohm
      - +VSW
      - 0.358
-     - 68.6
-     - 0.0431
+     - 68.7
+     - 43
      - 0.246
+     - no
      - met
    * - X4
      - 16 ohm
      - -VSW
      - -0.358
      - 68.5
-     - 0.0283
+     - 28.3
      - 0.378
+     - no
      - met
    * - X4
      - 200 pF
      - -0.6 V
-     - -0.584
+     - -0.597
+     - 71.6
      - none
-     - 
-     - 
-     - missed
+     - 0.451
+     - no
+     - met
    * - X4
      - 200 pF
      - 0 V
@@ -529,6 +572,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 71.6
      - none
      - 0.402
+     - no
      - met
    * - X4
      - 200 pF
@@ -537,6 +581,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 71.7
      - none
      - 0.385
+     - no
      - met
    * - X4
      - 200 pF
@@ -545,6 +590,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 73.1
      - none
      - 0.331
+     - no
      - met
    * - X4
      - 200 pF
@@ -553,15 +599,17 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 73.7
      - none
      - 0.391
+     - no
      - met
    * - X5
      - 16 ohm
      - -0.6 V
-     - -0.583
+     - -0.597
+     - 68.4
      - none
-     - 
-     - 
-     - missed
+     - 0.382
+     - no
+     - met
    * - X5
      - 16 ohm
      - 0 V
@@ -569,6 +617,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 60.6
      - none
      - 0.354
+     - no
      - met
    * - X5
      - 16 ohm
@@ -577,31 +626,35 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 66.4
      - none
      - 0.245
+     - no
      - met
    * - X5
      - 16 ohm
      - +VSW
      - 0.358
      - 67.6
-     - 0.0149
+     - 14.9
      - 0.212
+     - no
      - met
    * - X5
      - 16 ohm
      - -VSW
-     - -0.344
-     - none
-     - 
-     - 
-     - missed
+     - -0.358
+     - 65.0
+     - 14.8
+     - 0.333
+     - no
+     - met
    * - X5
      - 200 pF
      - -0.6 V
-     - -0.583
+     - -0.597
+     - 70.5
      - none
-     - 
-     - 
-     - missed
+     - 0.401
+     - no
+     - met
    * - X5
      - 200 pF
      - 0 V
@@ -609,6 +662,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 70.5
      - none
      - 0.358
+     - no
      - met
    * - X5
      - 200 pF
@@ -617,15 +671,17 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 70.6
      - none
      - 0.315
+     - no
      - met
    * - X5
      - 200 pF
      - +VSW
-     - 0.372
+     - 0.358
+     - 72.3
      - none
-     - 
-     - 
-     - missed
+     - 0.308
+     - no
+     - met
    * - X5
      - 200 pF
      - -VSW
@@ -633,6 +689,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 70.5
      - none
      - 0.376
+     - no
      - met
    * - X6
      - 16 ohm
@@ -641,6 +698,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 71.5
      - none
      - 0.448
+     - no
      - met
    * - X6
      - 16 ohm
@@ -649,6 +707,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 61.6
      - none
      - 0.365
+     - no
      - met
    * - X6
      - 16 ohm
@@ -657,22 +716,25 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 71.2
      - none
      - 0.361
+     - no
      - met
    * - X6
      - 16 ohm
      - +VSW
      - 0.440
      - 69.9
-     - 1.44
+     - 1.44e+03
      - 0.304
+     - no
      - met
    * - X6
      - 16 ohm
      - -VSW
      - -0.436
      - 69.6
-     - 1.19
+     - 1.18e+03
      - 0.398
+     - no
      - met
    * - X6
      - 200 pF
@@ -681,6 +743,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 73.3
      - none
      - 0.474
+     - no
      - met
    * - X6
      - 200 pF
@@ -689,6 +752,7 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 73.3
      - none
      - 0.436
+     - yes
      - met
    * - X6
      - 200 pF
@@ -697,14 +761,16 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 73.3
      - none
      - 0.431
+     - no
      - met
    * - X6
      - 200 pF
      - +VSW
      - 0.440
      - 72.0
-     - 0.649
+     - 644
      - 0.381
+     - no
      - met
    * - X6
      - 200 pF
@@ -713,13 +779,107 @@ from 08:10 to 08:31 and X6 from 08:15 to 08:32 UTC.
      - 75.4
      - none
      - 0.418
+     - no
+     - met
+   * - X7
+     - 16 ohm
+     - -0.6 V
+     - -0.597
+     - 71.7
+     - none
+     - 0.309
+     - no
+     - met
+   * - X7
+     - 16 ohm
+     - 0 V
+     - 0.000
+     - 62.0
+     - none
+     - 0.278
+     - no
+     - met
+   * - X7
+     - 16 ohm
+     - +0.6 V
+     - 0.597
+     - 71.2
+     - none
+     - 0.171
+     - no
+     - met
+   * - X7
+     - 16 ohm
+     - +VSW
+     - 0.358
+     - 70.2
+     - 12.2
+     - 0.131
+     - no
+     - met
+   * - X7
+     - 16 ohm
+     - -VSW
+     - -0.358
+     - 70.5
+     - 4.65
+     - 0.268
+     - no
+     - met
+   * - X7
+     - 200 pF
+     - -0.6 V
+     - -0.597
+     - 73.4
+     - none
+     - 0.326
+     - no
+     - met
+   * - X7
+     - 200 pF
+     - 0 V
+     - 0.000
+     - 73.4
+     - none
+     - 0.28
+     - no
+     - met
+   * - X7
+     - 200 pF
+     - +0.6 V
+     - 0.597
+     - 73.4
+     - none
+     - 0.244
+     - no
+     - met
+   * - X7
+     - 200 pF
+     - +VSW
+     - 0.358
+     - 74.8
+     - none
+     - 0.209
+     - no
+     - met
+   * - X7
+     - 200 pF
+     - -VSW
+     - -0.358
+     - 75.4
+     - none
+     - 0.283
+     - no
      - met
 
-Every hold point that gave a margin met 55 deg. The lowest margin is 59.3 deg
-into 16 ohm at 0 V at X2. At X1 the loop holds OUT at 0.598 V into 16 ohm
-with 75.8 deg. Into 16 ohm at +/-VSW the bench states a right-half-plane pole
-at every crossing that was run, from 15 Hz at X5 to 3.7 kHz at X2, and the
-margins there lie between 65.3 and 69.9 deg.
+Every one of the 70 hold points gave a margin and met 55 deg. The lowest
+margin is 59.3 deg into 16 ohm at 0 V at X2. The bench states a
+right-half-plane pole at 16 hold points, from 4.65 Hz (X7, -VSW) to 3.7 kHz (X2, -VSW).
+Three hold points reached their operating point only through the transient
+fallback: 16 ohm at -0.6 V and at -VSW at X1, and 200 pF at 0 V at X6. Each
+of them passed the bench's closed-loop step check (the 5 mV step moved OUT by its size
+within 10%), so their margins stand, but F5 of the design review is met at
+the corners of CI only, not at these crossings.
 
 The remaining short benches are given in the following table. THD+N is the
 bench's transient THD plus the output noise from .noise. The comparator row
@@ -777,8 +937,8 @@ The THD+N at 10 mW into 32 ohm misses the stretch target of -80 dB at X5
 3. Misses and runs not made
 ---------------------------
 
-Every miss at the crossings is a run or a hold point that gave no figure.
-No figure that was obtained lies outside its limit.
+Every miss at the crossings is a run that gave no figure. No figure that
+was obtained lies outside its limit.
 
 The clip bench gave no figure at X4, X5 and X6, so ``clip_reverse_current``
 and ``clip_foldback`` are missed there. In each run ngspice stopped the
@@ -795,40 +955,10 @@ judge the rows. The THD bench at 10 mW into 32 ohm stopped in the same way at
 X4 (1.60 ms) and X7 (0.60 ms), again at nodes of the D5 level shifter, so
 ``thdn_10mw_32ohm`` is missed at these two crossings.
 
-The loop bench gave no margin at nine hold points, which are listed in the
-following table with the rows that they miss.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 36 52
-
-   * - Crossing
-     - Hold points without a margin
-     - Rows missed
-   * - X3
-     - 16 ohm at -0.6 V, +0.6 V and -VSW
-     - ``phase_margin_16ohm``, ``phase_margin_vsw_16ohm``
-   * - X4
-     - 16 ohm and 200 pF at -0.6 V
-     - ``phase_margin_16ohm``, ``phase_margin_200pf``
-   * - X5
-     - 16 ohm and 200 pF at -0.6 V, 16 ohm at -VSW, 200 pF at +VSW
-     - ``phase_margin_16ohm``, ``phase_margin_200pf``,
-       ``phase_margin_vsw_16ohm``, ``phase_margin_vsw_200pf``
-
-At X3 into 16 ohm at -VSW no operating point was found, because the
-transient fallback of ngspice stopped with "timestep too small" after gmin
-and source stepping had failed. At the other eight points the operating
-point was reached only through that fallback. OUT then sat about 16 mV short
-of -0.6 V (at -0.583 to -0.584 V), at 0.610 V for +0.6 V at X3, and 14 mV
-from its level at +/-VSW at X5. The closed-loop step moved OUT by -7.7 to
--9.5 mV instead of +4.98 mV, so the bench rejected each of these points as
-ringing or not settled. At X1 two hold points into 16 ohm (-0.6 V and -VSW)
-also came through the fallback, and both passed the step check.
-
-The loop bench was not run at X7. Its turn came at 08:31 UTC, and it was left
-out because a loop run took 17 to 36 minutes here and could have run past the
-end of this pass. The THD+N at 1 mW into 32 ohm was not run. The system, trim
+In the first pass the loop bench gave no margin at nine hold points at X3,
+X4 and X5 and was not run at X7; the second pass with the present loop deck,
+in the previous section, gave a margin at every hold point of every
+crossing. The THD+N at 1 mW into 32 ohm was not run. The system, trim
 and noise benches were not run at any crossing because they are too long for
 this pass, so calibration time, gain, quiescent power, mute isolation, output
 noise and the offset after trim were not checked at the crossings. The

@@ -203,8 +203,12 @@ reading of the repairs for F1 and F2 is entered as G1 to G4.
        bench failed at 200 pF because the handover's off branches had only
        2 uA bleeds; with 4 uA, and every hold point started from OUT at
        its hold level and the other nodes at the settled tt solution, every
-       hold point at tt converges by gmin stepping. Open at ss_cold, where
-       three hold points still fall back and the step check rejects them.
+       hold point at tt converges by gmin stepping. At ss_cold three hold
+       points still fell back, because nodes that only off devices touch
+       carry no more than their leakage at -40 C. The loop bench now adds
+       1 pA/V from every node to ground, as the thd and noise benches do,
+       and uses the default solver; its hold points converge at every
+       corner from OUT at its hold level alone, with no transient fallback.
      - rows ``output_noise``, the THD+N rows and the phase-margin rows
    * - F6
      - No row held the loop at OUT = +/-VSW, where both stages conduct and

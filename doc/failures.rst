@@ -234,14 +234,31 @@ Trim bench at a relative tolerance of 1e-3
 Trim stalls after ENA with the replica hold
    With the low gates held at their idle replicas, one of 90 trim samples in
    the CI run of 2026-12-22 (tt, sample 19) stopped with "timestep too small"
-   at IN 2 us after ENA, as the ff_hot sample above did at 1e-3. Not mended
-   yet.
+   at IN 2 us after ENA, as the ff_hot sample above did at 1e-3. The stop
+   lies where stage 1's fold sinks come on and its tail falls by 0.8 V/us.
+   Three attempts to remove it by solver settings, each rerun on 30 tt
+   samples: KLU (sample 27 stopped at 8.20 us), KLU with 1 pA/V on every
+   node (sample 14 at 8.15 us), and an ABSTOL of 100 pA (11 of 30 stopped).
+   A stopped sample stopped at the same instant with step limits of 0.3 to
+   0.45 us and with ITL4=100, and ran through with another solver, so the
+   stop follows the solver's rounding along a sample's path. The trim bench
+   is now a command bench (``meas/bench_trim.py``) that runs a stopped
+   transient again with KLU, then with KLU and rshunt, and prints each
+   attempt. At tt all 30 samples gave figures, sample 19 in its second
+   attempt.
 
 Loop hold points at -0.6 V at ss_cold
    Started from the settled tt solution, the hold points at -0.6 V (16 ohm
    and 200 pF) and at +VSW into 200 pF at ss_cold still reached their
    operating point only through the transient fallback, and the step check
-   rejected them (-3.8 mV for +4.98 mV) in the same CI run. Not mended yet.
+   rejected them (-3.8 mV for +4.98 mV) in the same CI run. Newton failed
+   even from a settled transient of the same hold point, because nodes that
+   only off devices touch (the low gates' idle replicas after DRIVE, the
+   class-AB replica node SNLC) carry no more than their leakage at -40 C.
+   With 1 pA/V from every node to ground (rshunt) and the default sparse
+   solver, every hold point converges, directly or by gmin stepping, from
+   OUT at its hold level alone, and the table of 300 node voltages is gone. KLU with rshunt still failed at
+   0 V into 200 pF at ff_hot.
 
 d_cosim outputs before the first event
    d_cosim holds its outputs at 0 until the first input event (the first

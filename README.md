@@ -134,9 +134,9 @@ with the trim code applied as a pin, plus the output noise integrated from
 Each block's short benches were also run outside CI at seven crossings of
 the supply, temperature, process and passive ranges. `doc/crossings.rst`
 holds that table and its misses: every figure obtained is within its limit,
-but the clip bench at three crossings, the 10 mW THD bench at two and nine
-loop hold points gave no figure, because ngspice stopped or reached an
-operating point only through its transient fallback.
+and the loop bench gave a margin at every hold point of every crossing, but
+the clip bench at three crossings and the 10 mW THD bench at two gave no
+figure, because ngspice stopped with "timestep too small".
 
 Figures that are not met, and parts not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
@@ -175,7 +175,7 @@ make test
 | `spice/` | assembly levels |
 | `rtl/` | sequencer |
 | `benches/` | ngspice decks |
-| `meas/` | measurement code for the benches' post scripts |
+| `meas/` | measurement code for the benches' post scripts, and the trim bench's command (`meas/bench_trim.py`) |
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | configurations (`hpdrv.toml` for the channel, `core.toml` for the drawn core), the locked limits copy and the pending list |
 | `doc/` | design review, design failures, crossings and the core layout picture |
