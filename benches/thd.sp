@@ -9,7 +9,10 @@
 * Gmin and source stepping fail on the channel at 16 ohm, and the fallback
 * transient operating point leaves the trim reference in another state. A
 * 1 Tohm shunt on every node lets the operating point converge directly.
-.option rshunt=1e12
+* At 10 mW into 32 ohm the tone stopped with "timestep too small" at the D5
+* level shifter at two crossings (X4 and X7 of doc/crossings.rst); 100 fF on
+* every node, as in the trim and clip benches, is meant to carry it through.
+.option rshunt=1e12 cshunt=1e-13
 
 .param power     = {pout}
 .param amplitude = {sqrt(2 * power * rload)}

@@ -128,42 +128,46 @@ these rows are given in the following table against the limit of each row.
      - Largest abs(OUT) at enable, +3 mV (mV), at most 25
    * - X1
      - 0, met
-     - 0.341, met
+     - 2.23, met
      - 15.2, met
      - 15.2, met
    * - X2
      - 0, met
-     - 2.78, met
+     - 2.87, met
      - 19.2, met
      - 19.2, met
    * - X3
      - 0, met
-     - 0.211, met
+     - 1.06, met
      - 15.8, met
      - 15.8, met
    * - X4
-     - no figure, missed
-     - no figure, missed
+     - 0, met
+     - 0.149, met
      - 15.5, met
      - 15.5, met
    * - X5
-     - no figure, missed
-     - no figure, missed
+     - 0, met
+     - 0.242, met
      - 12.8, met
      - 12.8, met
    * - X6
-     - no figure, missed
-     - no figure, missed
+     - 0, met
+     - 3, met
      - 17.8, met
      - 17.8, met
    * - X7
-     - 0, met
-     - 0.88, met
+     - no figure, missed
+     - no figure, missed
      - 10.9, met
      - 10.9, met
 
-No reverse current flowed at any crossing that gave a clip figure, and the
-largest fold-back was 2.78 mV at X2. The enable figure changes by less than
+The clip figures come from a second pass on 2026-12-22 from 15:18 to
+15:23 UTC (``build/run/cross3/clip2``), after the clip deck's capacitor on
+every node went from 10 fF to 100 fF; in the first pass X4, X5 and X6 gave
+no figure and X7 gave no reverse current and 0.88 mV of fold-back. No
+reverse current flowed at any crossing that gave a clip figure, and the
+largest fold-back was 3.00 mV at X6. The enable figure changes by less than
 0.03 mV between the two signs of the offset, and the largest one (19.2 mV at
 X2) leaves 5.8 mV to the limit.
 
@@ -912,7 +916,7 @@ is not judged.
      - 0.0039
    * - X4
      - 0.0473, met
-     - no figure, missed
+     - -95.5, met
      - -86.8, met
      - 0.0039
    * - X5
@@ -927,9 +931,15 @@ is not judged.
      - 0.0039
    * - X7
      - 0.0317, met
-     - no figure, missed
+     - -94.3, met
      - -87.6, met
      - 0.0039
+
+The 10 mW figures at X4 and X7 come from a second run on 2026-12-22 at
+15:23 UTC (``build/run/cross3/thd``), after the THD deck gained 100 fF on
+every node; the first pass stopped there. The same run gave -89.8 dB at X4
+and -90.6 dB at X7 for 1 mW into 32 ohm (at most -70 dB), and at the three
+corners of CI THD+N within 0.1 dB of the CI run's figures.
 
 The THD+N at 10 mW into 32 ohm misses the stretch target of -80 dB at X5
 (-75.3 dB), a row that gates nothing. X1 meets it by 0.04 dB (-80.04 dB).
@@ -940,25 +950,25 @@ The THD+N at 10 mW into 32 ohm misses the stretch target of -80 dB at X5
 Every miss at the crossings is a run that gave no figure. No figure that
 was obtained lies outside its limit.
 
-The clip bench gave no figure at X4, X5 and X6, so ``clip_reverse_current``
-and ``clip_foldback`` are missed there. In each run ngspice stopped the
-32 ohm tone with "timestep too small" in the first negative half-wave of OUT
-(at 0.40 ms with OUT at -1.30 V at X4, 0.17 ms and -1.06 V at X5, 0.20 ms and
--1.26 V at X6). The node named was C5, the output of the level shifter of
-trim bit D5, at X4 and a node inside that level shifter at X5 and X6,
-although D5 is static in this bench. The 16 ohm ramp of the same runs
-finished. Its stored waves give no reverse current and a fold-back of 0.15 mV
-at X4, 0.05 mV at X5 and 1.58 mV at X6, and the part of the tone before the
-stop gives no reverse current either
-(``build/run/cross2/logs/partial_clip.txt``). These partial figures do not
-judge the rows. The THD bench at 10 mW into 32 ohm stopped in the same way at
-X4 (1.60 ms) and X7 (0.60 ms), again at nodes of the D5 level shifter, so
-``thdn_10mw_32ohm`` is missed at these two crossings.
+In the first pass the clip bench gave no figure at X4, X5 and X6: ngspice
+stopped the 32 ohm tone with "timestep too small" in the first negative
+half-wave of OUT (at 0.40 ms with OUT at -1.30 V at X4, 0.17 ms and -1.06 V
+at X5, 0.20 ms and -1.26 V at X6), at C5, the output of the level shifter of
+trim bit D5, or at a node inside it, although D5 is static in this bench.
+With 100 fF in place of 10 fF on every node these three ran through, but X7
+now stops at 0.74 ms at the same level shifter (node XB), so
+``clip_reverse_current`` and ``clip_foldback`` are missed at X7. The THD
+bench at 10 mW into 32 ohm stopped in the same way at X4 (1.60 ms) and X7
+(0.60 ms) in the first pass, again at nodes of the D5 level shifter, and
+ran through with 100 fF on every node. The D5 level shifter holds
+X high through its 0.3/3 um pull-up alone, the weakest node on the path
+from the DAC's 32 units of bit 5; why it stops the solver only there was
+not found.
 
 In the first pass the loop bench gave no margin at nine hold points at X3,
 X4 and X5 and was not run at X7; the second pass with the present loop deck,
 in the previous section, gave a margin at every hold point of every
-crossing. The THD+N at 1 mW into 32 ohm was not run. The system, trim
+crossing. The THD+N at 1 mW into 32 ohm was run at X4 and X7 only. The system, trim
 and noise benches were not run at any crossing because they are too long for
 this pass, so calibration time, gain, quiescent power, mute isolation, output
 noise and the offset after trim were not checked at the crossings. The

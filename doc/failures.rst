@@ -260,6 +260,17 @@ Loop hold points at -0.6 V at ss_cold
    OUT at its hold level alone, and the table of 300 node voltages is gone. KLU with rshunt still failed at
    0 V into 200 pF at ff_hot.
 
+Clip and THD transients stopping at the D5 level shifter
+   At the crossings with the rail pairs apart and with passives against
+   transistors, the 32 ohm clip tone (X4, X5, X6) and the 10 mW THD tone
+   (X4, X7) stopped with "timestep too small" at C5 or inside the level
+   shifter of trim bit D5, which is static in both benches. With 100 fF on
+   every node in place of 10 fF (clip) or none (THD), all of these ran
+   through and met their rows, and the three corners of CI kept their THD+N
+   within 0.1 dB, but the clip tone at X7 now stops at 0.74 ms at the same
+   level shifter. Its X node is held high only by a 0.3/3 um pull-up; the
+   cause was not found, and X7 stays a listed miss in doc/crossings.rst.
+
 d_cosim outputs before the first event
    d_cosim holds its outputs at 0 until the first input event (the first
    clock edge), so MUTE reads 0 and CODE 0 while EN is low. This is harmless
