@@ -68,64 +68,59 @@ bench runs in ngspice through d_cosim and Icarus Verilog.
 The table gives the figures of the channel at the corners of the limits file
 (tt: 1.5 V, 27 C; ss_cold: 1.35 V, -40 C; ff_hot: 1.65 V, 85 C). Every
 channel bench simulates the output core (outstage and handover) from its
-extracted layout and the other blocks from their schematics. The runs are
-named in the last column:
+extracted layout and the other blocks from their schematics (signoff's
+table marks these rows "on the schematic", and its notes list the nine
+cells that were simulated from their schematic netlists). Every figure
+comes from one run: the `signoff run` of `.ci/run` on a clean clone of commit a23c1d1 on 2026-12-22, started at 15:27 UTC,
+which took 35 minutes on 8 cores and ended in SIGNOFF PASS for the drawn
+core and SIGNOFF OPEN for the channel, with only the rows of the parts not
+built yet open. A later checkout's own figures are those of its
+`signoff run`, written to `build/signoff/hpdrv/spec/table.md`.
 
-- A: the `signoff run` of `.ci/run` on a clean clone of this circuit on
-  2026-12-22 (started 09:12 UTC);
-- B: `signoff sim` of one bench at its corners on the working tree of this
-  circuit on 2026-12-22; the clip figure at ff_hot comes from the same deck
-  run by plain ngspice on the netlists that signoff wrote for that corner;
-- C: the loop bench at ss_cold and ff_hot on this circuit on 2026-12-22,
-  before its operating points were started from a settled solution.
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| THD+N, 1 mW into 32 ohm | at most -70 dB | -89.5 dB | -86.5 dB | -87.8 dB |
+| THD+N, 10 mW into 32 ohm, through the handover | at most -60 dB | -91.3 dB | -78.7 dB | -92.2 dB |
+| THD+N, 1 mW into 16 ohm | at most -65 dB | -86.7 dB | -86.1 dB | -84.8 dB |
+| Output noise, 20 Hz to 20 kHz | at most 12 uVrms at tt | 5.78 uVrms |  |  |
+| Output offset after trim, 30 samples | -2 to 2 mV | -0.23 to 0.55 mV | -0.35 to 0.40 mV | -0.31 to 0.47 mV |
+| Output offset before trim, sigma of 30 samples | at most 5 mV | 0.482 mV | 0.458 mV | 0.579 mV |
+| Comparator input offset, sigma of 30 samples | at most 0.4 mV | 0.163 mV | 0.139 mV | 0.206 mV |
+| Bias start-up, enable to half current | at most 50 us | 0.069 us | 0.133 us | 0.039 us |
+| Calibration time, EN to READY | at most 200 us | 146.2 us | 146.2 us | 146.2 us |
+| Gain after calibration, 1 kHz into 32 ohm | -0.99 to -1.01 at tt, -0.98 to -1.02 | -0.99995 | -0.99981 | -1.00000 |
+| Quiescent power, calibrated | at most 1.9 mW at tt | 1.037 mW |  |  |
+| Largest output during the trim search | at most 25 mV | 8.45 mV | 8.48 mV | 5.29 mV |
+| Largest output, EN to READY | at most 25 mV | 8.45 mV | 10.48 mV | 18.37 mV |
+| Largest output, ENA to 30 us after DRIVE, +/-3 mV at stage 1 | at most 25 mV | 15.7 mV | 10.5 mV | 21.3 mV |
+| Phase margin, 16 ohm, OUT at 0 and +/-0.6 V | at least 55 deg | 61.6 deg | 62.4 deg | 59.6 deg |
+| Phase margin, 200 pF, OUT at 0 and +/-0.6 V | at least 55 deg | 71.8 deg | 73.9 deg | 70.4 deg |
+| Phase margin, 16 ohm, OUT at +/-VSW | at least 55 deg | 67.7 deg | 70.2 deg | 65.2 deg |
+| Phase margin, 200 pF, OUT at +/-VSW | at least 55 deg | 73.3 deg | 73.8 deg | 68.5 deg |
+| Reverse current into the low rails at clipping | at most 1 mA | 0 mA | 0 mA | 0 mA |
+| Fold-back at clipping | at most 10 mV | 0.14 mV | 2.72 mV | 2.80 mV |
 
-A later checkout's own figures are those of its `signoff run`, written to
-`build/signoff/hpdrv/spec/table.md`.
-
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| THD+N, 1 mW into 32 ohm | at most -70 dB | -89.5 dB | -86.5 dB | -87.8 dB | A |
-| THD+N, 10 mW into 32 ohm, through the handover | at most -60 dB | -91.3 dB | -78.7 dB | -92.3 dB | A |
-| THD+N, 1 mW into 16 ohm | at most -65 dB | -86.7 dB | -86.1 dB | -84.8 dB | A |
-| Output noise, 20 Hz to 20 kHz | at most 12 uVrms at tt | 5.78 uVrms |  |  | A |
-| Bias start-up, enable to half current | at most 50 us | 0.069 us | 0.133 us | 0.039 us | A |
-| Calibration time, EN to READY | at most 200 us | 146.2 us | 146.2 us | 146.2 us | B |
-| Gain after calibration, 1 kHz into 32 ohm | -0.99 to -1.01 at tt, -0.98 to -1.02 | -0.99995 | -0.99981 | -1.00000 | B |
-| Quiescent power, calibrated | at most 1.9 mW at tt | 1.037 mW | 0.655 mW | 1.539 mW | B |
-| Largest output during the trim search | at most 25 mV | 8.45 mV | 8.48 mV | 5.29 mV | B |
-| Largest output, EN to READY | at most 25 mV | 8.45 mV | 10.48 mV | 18.37 mV | B |
-| Largest output, ENA to 30 us after DRIVE, +/-3 mV at stage 1 | at most 25 mV | 15.7 mV | 10.5 mV | 21.3 mV | B |
-| Phase margin, 16 ohm, OUT at 0 and +/-0.6 V | at least 55 deg | 61.6 deg | 62.5 deg | 59.7 deg | B (tt), C |
-| Phase margin, 200 pF, OUT at 0 and +/-0.6 V | at least 55 deg | 71.8 deg | 73.9 deg | 70.4 deg | B (tt), C |
-| Phase margin, 16 ohm, OUT at +/-VSW | at least 55 deg | 67.7 deg | 70.2 deg | 65.2 deg | B (tt), C |
-| Phase margin, 200 pF, OUT at +/-VSW | at least 55 deg | 73.3 deg | 73.8 deg | 68.5 deg | B (tt), C |
-| Reverse current into the low rails at clipping | at most 1 mA | 0 mA | 0 mA | 0 mA | B |
-| Fold-back at clipping | at most 10 mV | 0.74 mV | 0.19 mV | 2.97 mV | B |
-
-Run A failed. One of the 90 trim samples (tt, sample 19) stopped with
-"timestep too small" at IN 2 us after ENA, where the low gates move onto
-their idle replicas, so the trim and offset rows have no figure from it. At
-ss_cold the loop bench reached three hold points (-0.6 V into 16 ohm and
-into 200 pF, +VSW into 200 pF) only through ngspice's transient fallback and
-rejected them by its step check. The stretch target of -80 dB at 10 mW into
-32 ohm is missed at ss_cold (-78.7 dB). Comparator offset sigma in run A:
-0.139 to 0.206 mV (at most 0.4 mV).
+The stretch target of -80 dB at 10 mW into 32 ohm is missed at ss_cold
+(-78.7 dB); it gates nothing. In that run no operating point of the loop,
+thd or noise bench came through ngspice's transient fallback, and one of the
+90 trim samples (tt, sample 19) stopped at the stage-1 start-up and ran
+through in its second attempt, with KLU (`meas/bench_trim.py`).
 
 Phase margins are the lowest of the hold points. At +/-VSW the loop bench
 reads the margin at the crossover above the slow right-half-plane pole that
 the handover adds there (18 Hz at +VSW and 57 Hz at -VSW into 16 ohm at tt,
-none into 200 pF). The largest output at enable now occurs at ENA, where the
-low gates leave their rails for the idle replica levels; the release at
-DRIVE moves OUT by 0.2 mV. Into 16 ohm, OUT follows -IN within 1% up to
-0.86 V at tt, 0.71 V at ss_cold and 0.89 V at ff_hot (run B).
+6.1 and 1.2 Hz at ss_cold, 3.2 and 4.3 kHz at ff_hot, and 3.3 kHz at +VSW
+into 200 pF at ff_hot). The largest output at enable now occurs at ENA, where the
+low gates leave their rails for the idle replica levels. Into 16 ohm, OUT follows -IN within 1% up to
+0.86 V at tt, 0.71 V at ss_cold and 0.89 V at ff_hot (clip bench, same run).
 
-The drawn core alone (`signoff run signoff/core.toml`, run A) ends in
+The drawn core alone (`signoff run signoff/core.toml`, same run) ends in
 SIGNOFF PASS: zero DRC errors and an LVS match on both cells, the handover's
-switching point within +/-0.25 mV of VSW (a matched pair, printed near
-zero), and the low stage's drive at |VDS| = 0.18 V with the gate at the far
-high rail at least 11.3 mA, judged also at ss_hot (ss, 85 C, 1.35 V, low
-rails 0.54 V), where the low pMOS is weakest. Its layout is pictured in
-`doc/core_layout.png`.
+switching point 0.0001 mV from VSW at worst (limit +/-0.25 mV; a matched
+pair, printed near zero), and the low stage's drive at |VDS| = 0.18 V with
+the gate at the far high rail at least 11.99 mA (limit 11.3 mA), the least
+at ss_hot (ss, 85 C, 1.35 V, low rails 0.54 V), where the low pMOS is
+weakest. Its layout is pictured in `doc/core_layout.png`.
 
 THD+N is the transient THD over two 1 kHz cycles after 0.5 ms of settling,
 with the trim code applied as a pin, plus the output noise integrated from
