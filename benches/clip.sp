@@ -14,7 +14,9 @@
 * 10 fF the tone still stopped in the first negative clip at the crossings
 * of high and low rails apart and of passives against transistors (X4, X5
 * and X6 of doc/crossings.rst), at the D5 level shifter that drives 32 DAC
-* units; 100 fF, as in the trim bench, lets X4 run through.
+* units. With 100 fF, as in the trim bench, X4, X5 and X6 run through, but
+* the tone at X7 (slow and cold, high rails high) now stops at the same
+* level shifter, a miss listed in doc/crossings.rst.
 .option rshunt=1e12 cshunt=1e-13 klu
 
 .param dvdd      = {-vdd + vdig}
