@@ -8,9 +8,9 @@ DRAWN    := $(basename $(notdir $(filter-out %/schematic.py,$(wildcard xschem/dr
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON   ?= python3
 
-.PHONY: all setup schematics netlists rtl layout main test clean
+.PHONY: all setup schematics netlists rtl layout model main test clean
 
-all: schematics netlists rtl layout
+all: schematics netlists rtl layout model
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -56,6 +56,15 @@ build/layout/outstage.gds: layout/core.py
 	@mkdir -p build/layout
 	klayout -zz -r layout/core.py
 	@test -s $@ && test -s build/layout/handover.gds
+
+# ----------------------------------------------------------------------------
+# Channel model
+# ----------------------------------------------------------------------------
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Checks
