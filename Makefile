@@ -4,24 +4,15 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
-DRAWN    := $(basename $(notdir $(filter-out %/schematic.py,$(wildcard xschem/draw/*.py))))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON   ?= python3
 
-.PHONY: all setup schematics netlists rtl layout model main test clean
+.PHONY: all setup netlists rtl layout model main test clean
 
-all: schematics netlists rtl layout model
+all: netlists rtl layout model
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
-
-# ----------------------------------------------------------------------------
-# Sheets drawn from device lists
-# ----------------------------------------------------------------------------
-schematics: $(addprefix xschem/,$(addsuffix .sch,$(DRAWN)))
-
-xschem/%.sch: xschem/draw/%.py xschem/draw/schematic.py
-	cd xschem/draw && $(PYTHON) $*.py
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem

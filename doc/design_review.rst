@@ -227,8 +227,11 @@ reading of the repairs for F1 and F2 is entered as G1 to G4.
      - The sheets are devices in a grid joined by labels, written from
        device lists.
      - minor
-     - Open: the sheets are to be redrawn as circuits.
-     - one comparison of the sorted device lines of every netlist
+     - Every sheet is redrawn as a wired circuit and is now the source; the
+       writer and its make rule are gone.
+     - one comparison of the sorted device lines of every old and new
+       netlist: equal for ten cells; trimdac, drawn with instance arrays,
+       matched by netgen and by its name-free device lines
    * - F9
      - With EN low, 2 uA flowed from VPL to VNL through the vswitch divider.
      - minor

@@ -276,3 +276,38 @@ d_cosim outputs before the first event
    clock edge), so MUTE reads 0 and CODE 0 while EN is low. This is harmless
    while the channel is powered down, but the reset test must drive EN from
    an unknown level to 0 to see a reset edge.
+
+4. Channel model
+----------------
+
+Second pole fitted from the margin alone
+   The first fit set CM2 from the transistors' phase margin with gm2 at its
+   450 uS target. That gave 36.6 pF, a slow inner loop, and the model's
+   THD at 10 mW into 32 ohm came out 2 dB above the transistors' at tt.
+   CM2 now keeps its drawn 8 pF (four 2 pF capacitors) and gm2 is the
+   value that gives the model the transistors' margin, 94.6 uS at tt. An
+   output-gate lag in place of a lower gm2 moved the margin by less than
+   2 degrees, because the inner Miller loop wraps it.
+
+High-stage step as a voltage at V2
+   The change of drive from the low to the high devices was first a voltage
+   offset at V2 (0.13 V at tt). The model's V2 then had to slew across the
+   handover within about a microsecond, and the model showed odd harmonics
+   near -100 dB that the transistors do not have (-113 to -134 dB). As a
+   current at V2, like the switching current of thesis equation 30, the
+   model's harmonics follow the transistors' to within 5 dB up to the
+   tenth.
+
+Model bench stopped by a gain error
+   A channel whose gain is 7 % off delivered 11.5 mW for a 10 mW tone, and
+   the level check stopped the bench before any comparison. The source is
+   now set from the DC gain of the block sweep, so that model and
+   transistors both deliver 10 mW.
+
+Switching current reduced tenfold
+   With the handover's bias reference at a tenth of its current, the
+   fitted switching currents fell from 0.33 uA to 0.03 uA, and THD+N at
+   10 mW into 32 ohm at tt did not move (-91.29 dB), because the gain
+   network's second harmonic dominates there. The model follows a change
+   that the DC sweep sees, so a planted fault must reach a row on a figure
+   that moves, such as the model's quiescent power.

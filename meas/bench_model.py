@@ -120,6 +120,12 @@ def fit(folder):
     return parameters
 
 
+def quiescent_power(parameters):
+    """Supply power of the model at idle (W), from its rail currents."""
+    return 2 * (corner_parameter("vdd") * parameters["iq_high"]
+                + corner_parameter("vlv") * parameters["iq_low"])
+
+
 def card(parameters):
     values = "\n".join(f"+ {name} = {value:.8g}" for name, value in parameters.items())
     return f".model channel_fit channel_model\n{values}"
@@ -179,6 +185,7 @@ def main():
     emit("thdn_model_db", thdn_m)
     emit("thdn_delta_db", abs(thdn_m - thdn_t))
     emit("gain", gain)
+    emit("pq_mw", quiescent_power(parameters) * 1e3)
     emit("gm1_us", parameters["gm1"] * 1e6)
     emit("a1", parameters["a1"])
     emit("kv_ppm", parameters["kv"] * 1e6)

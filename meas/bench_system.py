@@ -13,6 +13,8 @@ from meas.wave import read_vectors
 # ----------------------------------------------------------------------------
 TONE_HZ       = 1e3
 TONE_END      = 0.5e-3
+DOWN_START    = 6e-6
+DOWN_END      = 9.5e-6
 IDLE_START    = 0.55e-3
 IDLE_END      = 0.8e-3
 UNMUTE_SETTLE = 50e-6
@@ -57,9 +59,9 @@ def final_code(wave, threshold):
     return sum(int(wave[f"code{k}"][-1] > threshold) << k for k in range(6))
 
 
-def idle_power(t, wave):
-    """Mean power that the five rails deliver over the idle window (W)."""
-    inside = window(t, IDLE_START, IDLE_END)
+def idle_power(t, wave, t0=IDLE_START, t1=IDLE_END):
+    """Mean power that the five rails deliver over a window (W), by default the idle one."""
+    inside = window(t, t0, t1)
     # a source's current flows into its positive node, so it delivers -V * I
     power = -sum(wave[rail] * wave[f"i_{rail}"] for rail in RAILS)
     return float(np.mean(power[inside]))
@@ -81,6 +83,8 @@ def main():
     emit("offset_mv", offset * 1e3)
     emit("code", final_code(wave, threshold))
     emit("pq_mw", idle_power(t, wave) * 1e3)
+    # rails up since 2 us, EN low until 10 us: the power-down draw
+    emit("pd_uw", idle_power(t, wave, DOWN_START, DOWN_END) * 1e6)
 
     if t_ready is None:
         raise MeasureError("READY never rises, calibration did not finish")

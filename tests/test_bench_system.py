@@ -146,3 +146,18 @@ def test_missing_column_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         bench_system.main()
+
+
+def test_power_over_a_window_counts_every_rail():
+    t = np.linspace(0, 20e-6, 201)
+    wave = {rail: np.full_like(t, volts) for rail, volts in
+            [("vph", 1.5), ("vnh", -1.5), ("vpl", 0.6), ("vnl", -0.6), ("dvdd", -0.3)]}
+    # 1 uA out of each positive rail and into each negative one, 2 uA after 10 us
+    step = np.where(t < 10e-6, 1e-6, 2e-6)
+    for rail in ("vph", "vpl", "dvdd"):
+        wave[f"i_{rail}"] = -step
+    for rail in ("vnh", "vnl"):
+        wave[f"i_{rail}"] = step
+    down = bench_system.idle_power(t, wave, 6e-6, 9.5e-6)
+    assert down == pytest.approx(1e-6 * (1.5 + 1.5 + 0.6 + 0.6 - 0.3), rel=1e-9)
+    assert bench_system.idle_power(t, wave, 12e-6, 20e-6) == pytest.approx(2 * down, rel=1e-9)

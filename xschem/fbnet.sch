@@ -4,83 +4,121 @@ K {}
 V {}
 S {}
 E {}
-T {fbnet.sch : gain resistors and mute isolation} -400 -520 0 0 0.3 0.3 {}
-T {Gain -1 from equal 10k rppd arms, two 5k units each, interleaved in layout} -400 -480 0 0 0.2 0.2 {}
+T {============================================================
+fbnet.sch : gain resistors and mute isolation
+============================================================} -450 -860 0 0 0.3 0.3 {}
+T {Gain -1 from equal 10k rppd arms, two 5k units each, interleaved in layout} -450 -760 0 0 0.2 0.2 {}
 T {MUTE high cuts Rin at SUM and ties SUM to AGND through a matched 10k,
-so a tone on IN never reaches the load while the offset is trimmed} -400 -455 0 0 0.2 0.2 {}
-T {Input arm} -400 -380 0 0 0.25 0.25 {}
-T {Feedback arm} -60 -380 0 0 0.25 0.25 {}
-T {Mute arm} 280 -380 0 0 0.25 0.25 {}
-T {W = 2 um, matching and 1/f; 38.3 um long gives 5k} -400 -350 0 0 0.2 0.2 {}
-T {gates are tied on, so Rf sees the
-same switch as Rin and the gain stays -1} -60 -350 0 0 0.2 0.2 {}
-T {switches: W = 40/80 um, near 100 ohm at SUM = 0,
-a few mV across them at full current} -400 80 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -560 -300 0 0 {name=p1 lab=IN}
-C {devices/iopin.sym} -560 -270 0 0 {name=p2 lab=SUM}
-C {devices/iopin.sym} -560 -240 0 0 {name=p3 lab=OUT}
-C {devices/iopin.sym} -560 -210 0 0 {name=p4 lab=AGND}
-C {devices/ipin.sym} -560 -180 0 0 {name=p5 lab=MUTE}
-C {devices/ipin.sym} -560 -150 0 0 {name=p6 lab=MUTE_B}
-C {devices/iopin.sym} -560 -120 0 0 {name=p7 lab=VPH}
-C {devices/iopin.sym} -560 -90 0 0 {name=p8 lab=VNH}
-C {sg13g2_pr/rppd.sym} -360 -280 0 0 {name=RIN1 w=2e-6 l=38.3e-6 model=rppd body=VNH spiceprefix=X b=0 m=1}
-T {5k half, W = 2 um for matching and 1/f} -320 -270 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -360 -310 0 0 {name=p9 lab=IN}
-C {devices/lab_pin.sym} -360 -250 0 0 {name=p10 lab=NIN1}
-C {sg13g2_pr/rppd.sym} -360 -180 0 0 {name=RIN2 w=2e-6 l=38.3e-6 model=rppd body=VNH spiceprefix=X b=0 m=1}
-T {5k half, W = 2 um for matching and 1/f} -320 -170 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -360 -210 0 0 {name=p11 lab=NIN1}
-C {devices/lab_pin.sym} -360 -150 0 0 {name=p12 lab=NIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} -360 -60 0 0 {name=MIN_N l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {40 um, with MIN_P near 100 ohm at SUM = 0} -320 -50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -380 -60 0 0 {name=p13 lab=MUTE_B}
-C {devices/lab_pin.sym} -340 -90 0 1 {name=p14 lab=NIN}
-C {devices/lab_pin.sym} -340 -30 0 1 {name=p15 lab=SUM}
-C {devices/lab_pin.sym} -340 -60 0 1 {name=p16 lab=VNH}
-C {sg13g2_pr/sg13_hv_pmos.sym} -360 40 0 0 {name=MIN_P l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {80 um, twice the nMOS for equal drive} -320 50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -380 40 0 0 {name=p17 lab=MUTE}
-C {devices/lab_pin.sym} -340 10 0 1 {name=p18 lab=NIN}
-C {devices/lab_pin.sym} -340 70 0 1 {name=p19 lab=SUM}
-C {devices/lab_pin.sym} -340 40 0 1 {name=p20 lab=VPH}
-C {sg13g2_pr/rppd.sym} -20 -280 0 0 {name=RF1 w=2e-6 l=38.3e-6 model=rppd body=VNH spiceprefix=X b=0 m=1}
-T {5k half, W = 2 um for matching and 1/f} 20 -270 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -20 -310 0 0 {name=p21 lab=OUT}
-C {devices/lab_pin.sym} -20 -250 0 0 {name=p22 lab=NF1}
-C {sg13g2_pr/rppd.sym} -20 -180 0 0 {name=RF2 w=2e-6 l=38.3e-6 model=rppd body=VNH spiceprefix=X b=0 m=1}
-T {5k half, W = 2 um for matching and 1/f} 20 -170 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -20 -210 0 0 {name=p23 lab=NF1}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=p24 lab=NF}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 -60 0 0 {name=MF_N l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {copy of MIN_N, tied on} 20 -50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -40 -60 0 0 {name=p25 lab=VPH}
-C {devices/lab_pin.sym} 0 -90 0 1 {name=p26 lab=NF}
-C {devices/lab_pin.sym} 0 -30 0 1 {name=p27 lab=SUM}
-C {devices/lab_pin.sym} 0 -60 0 1 {name=p28 lab=VNH}
-C {sg13g2_pr/sg13_hv_pmos.sym} -20 40 0 0 {name=MF_P l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {copy of MIN_P, tied on} 20 50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -40 40 0 0 {name=p29 lab=VNH}
-C {devices/lab_pin.sym} 0 10 0 1 {name=p30 lab=NF}
-C {devices/lab_pin.sym} 0 70 0 1 {name=p31 lab=SUM}
-C {devices/lab_pin.sym} 0 40 0 1 {name=p32 lab=VPH}
-C {sg13g2_pr/rppd.sym} 320 -280 0 0 {name=RSH1 w=2e-6 l=38.3e-6 model=rppd body=VNH spiceprefix=X b=0 m=1}
-T {5k half, W = 2 um for matching and 1/f} 360 -270 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 320 -310 0 0 {name=p33 lab=AGND}
-C {devices/lab_pin.sym} 320 -250 0 0 {name=p34 lab=NSH1}
-C {sg13g2_pr/rppd.sym} 320 -180 0 0 {name=RSH2 w=2e-6 l=38.3e-6 model=rppd body=VNH spiceprefix=X b=0 m=1}
-T {5k half, W = 2 um for matching and 1/f} 360 -170 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 320 -210 0 0 {name=p35 lab=NSH1}
-C {devices/lab_pin.sym} 320 -150 0 0 {name=p36 lab=NSH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 -60 0 0 {name=MSH_N l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {copy of MIN_N, on while muted} 360 -50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 300 -60 0 0 {name=p37 lab=MUTE}
-C {devices/lab_pin.sym} 340 -90 0 1 {name=p38 lab=NSH}
-C {devices/lab_pin.sym} 340 -30 0 1 {name=p39 lab=SUM}
-C {devices/lab_pin.sym} 340 -60 0 1 {name=p40 lab=VNH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 40 0 0 {name=MSH_P l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {copy of MIN_P, on while muted} 360 50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 300 40 0 0 {name=p41 lab=MUTE_B}
-C {devices/lab_pin.sym} 340 10 0 1 {name=p42 lab=NSH}
-C {devices/lab_pin.sym} 340 70 0 1 {name=p43 lab=SUM}
-C {devices/lab_pin.sym} 340 40 0 1 {name=p44 lab=VPH}
+so a tone on IN never reaches the load while the offset is trimmed} -450 -735 0 0 0.2 0.2 {}
+T {W = 2 um for matching and 1/f, 38.3 um long for 5k} -450 -685 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -450 -460 0 1 {name=p1 lab=IN}
+C {devices/iopin.sym} 2250 0 0 0 {name=p2 lab=SUM}
+C {devices/iopin.sym} 2250 -460 0 0 {name=p3 lab=OUT}
+C {devices/iopin.sym} -450 -540 0 1 {name=p4 lab=AGND}
+C {devices/ipin.sym} -450 100 0 0 {name=p5 lab=MUTE}
+C {devices/ipin.sym} -450 140 0 0 {name=p6 lab=MUTE_B}
+C {devices/iopin.sym} -450 -600 0 1 {name=p7 lab=VPH}
+C {devices/iopin.sym} -450 200 0 1 {name=p8 lab=VNH}
+
+T {Input arm} -100 -640 0 0 0.25 0.25 {}
+N -450 -460 0 -460 {lab=IN}
+N 0 -460 0 -430 {lab=IN}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RIN1 w=2e-6 l=38.3e-6 model=rppd body=VNH spiceprefix=X b=0 m=1}
+T {5k half, W = 2 um for matching and 1/f} 180 -425 0 0 0.2 0.2 {}
+N 0 -370 0 -330 {lab=NIN1}
+C {devices/lab_wire.sym} 0 -350 0 0 {name=l1 lab=NIN1}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RIN2 w=2e-6 l=38.3e-6 model=rppd body=VNH spiceprefix=X b=0 m=1}
+T {5k half, W = 2 um for matching and 1/f} 180 -325 0 0 0.2 0.2 {}
+N 0 -270 0 -180 {lab=NIN}
+C {devices/lab_wire.sym} 0 -230 0 0 {name=l2 lab=NIN}
+N 0 -180 0 -150 {lab=NIN}
+N 0 -180 260 -180 {lab=NIN}
+N 260 -180 260 -150 {lab=NIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 -120 0 0 {name=MIN_N l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {40 um, with MIN_P near 100 ohm at SUM = 0} -320 -200 0 0 0.2 0.2 {}
+N -40 -120 -80 -120 {lab=MUTE_B}
+C {devices/lab_pin.sym} -80 -120 0 0 {name=l3 lab=MUTE_B}
+N 0 -120 50 -120 {lab=VNH}
+C {devices/lab_pin.sym} 50 -120 0 1 {name=l4 lab=VNH}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -120 0 1 {name=MIN_P l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {80 um, twice the nMOS for equal drive} 300 -200 0 0 0.2 0.2 {}
+N 300 -120 340 -120 {lab=MUTE}
+C {devices/lab_pin.sym} 340 -120 0 1 {name=l5 lab=MUTE}
+N 260 -120 200 -120 {lab=VPH}
+C {devices/lab_pin.sym} 200 -120 0 0 {name=l6 lab=VPH}
+N 0 -90 0 -60 {lab=SUM}
+N 260 -90 260 -60 {lab=SUM}
+N 0 -60 130 -60 {lab=SUM}
+N 130 -60 260 -60 {lab=SUM}
+N 130 -60 130 0 {lab=SUM}
+
+T {Mute arm} 800 -640 0 0 0.25 0.25 {}
+N -450 -540 900 -540 {lab=AGND}
+N 900 -540 900 -430 {lab=AGND}
+C {sg13g2_pr/rppd.sym} 900 -400 0 0 {name=RSH1 w=2e-6 l=38.3e-6 model=rppd body=VNH spiceprefix=X b=0 m=1}
+T {5k half, W = 2 um for matching and 1/f} 1080 -425 0 0 0.2 0.2 {}
+N 900 -370 900 -330 {lab=NSH1}
+C {devices/lab_wire.sym} 900 -350 0 0 {name=l7 lab=NSH1}
+C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=RSH2 w=2e-6 l=38.3e-6 model=rppd body=VNH spiceprefix=X b=0 m=1}
+T {5k half, W = 2 um for matching and 1/f} 1080 -325 0 0 0.2 0.2 {}
+N 900 -270 900 -180 {lab=NSH}
+C {devices/lab_wire.sym} 900 -230 0 0 {name=l8 lab=NSH}
+N 900 -180 900 -150 {lab=NSH}
+N 900 -180 1160 -180 {lab=NSH}
+N 1160 -180 1160 -150 {lab=NSH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 -120 0 0 {name=MSH_N l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copy of MIN_N, on while muted} 640 -200 0 0 0.2 0.2 {}
+N 860 -120 820 -120 {lab=MUTE}
+C {devices/lab_pin.sym} 820 -120 0 0 {name=l9 lab=MUTE}
+N 900 -120 950 -120 {lab=VNH}
+C {devices/lab_pin.sym} 950 -120 0 1 {name=l10 lab=VNH}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -120 0 1 {name=MSH_P l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy of MIN_P, on while muted} 1200 -200 0 0 0.2 0.2 {}
+N 1200 -120 1240 -120 {lab=MUTE_B}
+C {devices/lab_pin.sym} 1240 -120 0 1 {name=l11 lab=MUTE_B}
+N 1160 -120 1100 -120 {lab=VPH}
+C {devices/lab_pin.sym} 1100 -120 0 0 {name=l12 lab=VPH}
+N 900 -90 900 -60 {lab=SUM}
+N 1160 -90 1160 -60 {lab=SUM}
+N 900 -60 1030 -60 {lab=SUM}
+N 1030 -60 1160 -60 {lab=SUM}
+N 1030 -60 1030 0 {lab=SUM}
+
+T {Feedback arm} 1700 -640 0 0 0.25 0.25 {}
+T {Gates are tied on, so Rf sees the same switch as Rin
+and the gain stays -1} 1700 -600 0 0 0.2 0.2 {}
+N 2250 -460 1800 -460 {lab=OUT}
+N 1800 -460 1800 -430 {lab=OUT}
+C {sg13g2_pr/rppd.sym} 1800 -400 0 0 {name=RF1 w=2e-6 l=38.3e-6 model=rppd body=VNH spiceprefix=X b=0 m=1}
+T {5k half, W = 2 um for matching and 1/f} 1980 -425 0 0 0.2 0.2 {}
+N 1800 -370 1800 -330 {lab=NF1}
+C {devices/lab_wire.sym} 1800 -350 0 0 {name=l13 lab=NF1}
+C {sg13g2_pr/rppd.sym} 1800 -300 0 0 {name=RF2 w=2e-6 l=38.3e-6 model=rppd body=VNH spiceprefix=X b=0 m=1}
+T {5k half, W = 2 um for matching and 1/f} 1980 -325 0 0 0.2 0.2 {}
+N 1800 -270 1800 -180 {lab=NF}
+C {devices/lab_wire.sym} 1800 -230 0 0 {name=l14 lab=NF}
+N 1800 -180 1800 -150 {lab=NF}
+N 1800 -180 2060 -180 {lab=NF}
+N 2060 -180 2060 -150 {lab=NF}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -120 0 0 {name=MF_N l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copy of MIN_N, tied on} 1540 -200 0 0 0.2 0.2 {}
+N 1760 -120 1720 -120 {lab=VPH}
+C {devices/lab_pin.sym} 1720 -120 0 0 {name=l15 lab=VPH}
+N 1800 -120 1850 -120 {lab=VNH}
+C {devices/lab_pin.sym} 1850 -120 0 1 {name=l16 lab=VNH}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 -120 0 1 {name=MF_P l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy of MIN_P, tied on} 2100 -200 0 0 0.2 0.2 {}
+N 2100 -120 2140 -120 {lab=VNH}
+C {devices/lab_pin.sym} 2140 -120 0 1 {name=l17 lab=VNH}
+N 2060 -120 2000 -120 {lab=VPH}
+C {devices/lab_pin.sym} 2000 -120 0 0 {name=l18 lab=VPH}
+N 1800 -90 1800 -60 {lab=SUM}
+N 2060 -90 2060 -60 {lab=SUM}
+N 1800 -60 1930 -60 {lab=SUM}
+N 1930 -60 2060 -60 {lab=SUM}
+N 1930 -60 1930 0 {lab=SUM}
+
+N 130 0 1030 0 {lab=SUM}
+N 1030 0 1930 0 {lab=SUM}
+N 1930 0 2250 0 {lab=SUM}
+T {Switches W = 40/80 um, near 100 ohm at SUM = 0, a few mV across them at full current} 130 40 0 0 0.2 0.2 {}
