@@ -58,6 +58,25 @@ build/model/channel.osdi: model/channel.va
 	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
+# Model sweeps, outside CI
+# ----------------------------------------------------------------------------
+SWEEPS      := build/sweeps
+SWEEP_PARTS := limit power frequency supply stereo
+
+.PHONY: sweeps sweep-fit $(addprefix sweep-,$(SWEEP_PARTS))
+.NOTPARALLEL: sweeps
+
+sweeps: $(addprefix sweep-,$(SWEEP_PARTS))
+
+sweep-fit: $(SWEEPS)/fit.json
+
+$(SWEEPS)/fit.json: build/model/channel.osdi $(NETLISTS) build/layout/outstage.gds
+	$(PYTHON) -m meas.model_sweeps fit --out $(SWEEPS)
+
+$(addprefix sweep-,$(SWEEP_PARTS)): sweep-%: $(SWEEPS)/fit.json
+	$(PYTHON) -m meas.model_sweeps $* --out $(SWEEPS)
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 main: setup all

@@ -59,8 +59,8 @@ module channel_model(in, out, agnd, vph, vnh, vpl, vnl, dvdd,
     parameter real sft_p      = -1.9e-3;    // centre of the switching current from +VSW
     parameter real sft_n      = 2.1e-3;     // centre of the switching current from -VSW
     parameter real vsat       = 0.1;        // headroom of the high stage to its rail
-    // 53.8 mA is the pull-up's flat top in the transistor DC sweep into 16 ohm
-    // at tt (model bench run at rload = 16), the smaller of the two polarities
+    // 53.8 mA is the pull-up's flat top in a transistor DC sweep into 16 ohm
+    // at tt (make sweep-limit), the smaller of the two polarities
     parameter real imax       = 53.8e-3;    // output current at full drive
 
     // ------------------------------------------------------------------------
@@ -87,6 +87,12 @@ module channel_model(in, out, agnd, vph, vnh, vpl, vnl, dvdd,
         input i, top;
         real i, top;
         ceiling = i / pow(1 + pow(i / top, 8), 0.125);
+    endfunction
+
+    analog function real softplus;
+        input x;
+        real x;
+        softplus = max(x, 0) + ln(1 + exp(-abs(x)));
     endfunction
 
     analog function real steer;
@@ -147,6 +153,12 @@ module channel_model(in, out, agnd, vph, vnh, vpl, vnl, dvdd,
         // the step in drive from the low to the high devices, as currents
         ierr = -gm2 * (c2 * vo * vo + c3 * vo * vo * vo + step_p * s_p + step_n * s_n);
         I(agnd, v2) <+ on * (ij + ierr);
+
+        // V1 and V2 held within the high rails, as the circuit's nodes are.
+        // Unbounded, they wound up to tens of volts and kilovolts in a clip at
+        // 1 kHz, so the output stuck at the rail for 0.1 ms after it.
+        I(v1, agnd) <+ 1e-4 * (softplus(V(v1, vph) / 10e-3) - softplus(V(vnh, v1) / 10e-3));
+        I(v2, agnd) <+ 1e-4 * (softplus(V(v2, vph) / 10e-3) - softplus(V(vnh, v2) / 10e-3));
 
         // common-source output stage
         iout = -on * drv * g3 * V(v2, agnd);

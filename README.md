@@ -40,9 +40,8 @@ The channel is built as shown below.
 
 ## 2 Cells
 
-The leaf cells below are xschem schematics in `xschem/`. The sheets of the
-larger cells are drawn from the device lists in `xschem/draw/`
-(`make schematics`), and say so.
+The leaf cells below are xschem schematics in `xschem/`, each a wired
+circuit and the source of its netlist.
 
 | Cell | Function |
 |---|---|
@@ -61,7 +60,22 @@ The assembly is `spice/amp.spice`, `spice/channel.spice` and
 `spice/hpdrv.spice`. The layout script `layout/core.py` writes
 `build/layout/outstage.gds`, `build/layout/handover.gds` and the picture
 `doc/core_layout.png`. The sequencer is `rtl/sequencer.sv`, which the system
-bench runs in ngspice through d_cosim and Icarus Verilog.
+bench runs in ngspice through d_cosim and Icarus Verilog. Its own checks are
+a self-checking bench on the channel model (`meas/bench_sequencer.py`), a
+reset test in Icarus (`benches/sequencer_reset.sv`) and a run through the
+kit's stock OpenROAD flow at its slow and fast corners (`flow/`,
+`meas/bench_flow.py`).
+
+The Verilog-A model of the channel, `model/channel.va`, follows section 3
+of the thesis "Class-G Headphones Amplifier". OpenVAF compiles it (`make
+model`), and the model bench (`meas/bench_model.py`) fits its parameters
+from block runs of the transistors at each corner and compares the two on
+THD+N at 10 mW into 32 ohm. Its sweeps of THD+N against power, THD against
+frequency, supply power against load power and the stereo pair's crosstalk
+are make targets outside CI (`make sweeps`), recorded in
+`doc/model_sweeps.rst`.
+
+The datasheet is `doc/datasheet.rst`.
 
 ## 3 Results
 
@@ -139,8 +153,9 @@ reasons in `signoff/pending`, which CI prints.
 ## 4 Set-up and use
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem,
-KLayout, Icarus Verilog, Python 3 with the packages of `requirements.txt`, and the
-sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff`
+KLayout, Icarus Verilog, OpenVAF, OpenROAD-flow-scripts under `FLOW_HOME`,
+Python 3 with the packages of `requirements.txt`, and the sign-off command
+`signoff`. Only a last line of SIGNOFF PASS from `signoff`
 is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
@@ -158,19 +173,21 @@ configuration in `signoff/`) run with
 make test
 ```
 
-`make` alone builds the sheets, the netlists and the sequencer image into
-`build/`.
+`make` alone builds the netlists, the sequencer image, the drawn core and
+the compiled model into `build/`.
 
 ## 5 Repository
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells, `xschem/draw/` device lists of the drawn sheets |
+| `xschem/` | leaf cells |
+| `model/` | Verilog-A model of the channel and the comparator |
+| `flow/` | stock OpenROAD flow configuration of the sequencer |
 | `layout/` | KLayout script of the drawn output core |
 | `spice/` | assembly levels |
 | `rtl/` | sequencer |
 | `benches/` | ngspice decks |
-| `meas/` | measurement code for the benches' post scripts, and the trim bench's command (`meas/bench_trim.py`) |
-| `tests/` | pytest tests of the measurement code |
+| `meas/` | measurement code for the benches' post scripts, the command benches (trim, model, sequencer, reset test, flow), the model sweeps and the datasheet plots |
+| `tests/` | pytest tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations (`hpdrv.toml` for the channel, `core.toml` for the drawn core), the locked limits copy and the pending list |
-| `doc/` | design review, design failures, crossings and the core layout picture |
+| `doc/` | datasheet, model sweeps, design review, design failures, crossings and the plots |
