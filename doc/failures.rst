@@ -311,3 +311,11 @@ Switching current reduced tenfold
    network's second harmonic dominates there. The model follows a change
    that the DC sweep sees, so a planted fault must reach a row on a figure
    that moves, such as the model's quiescent power.
+
+A faulted channel that cannot deliver the tone
+   With the class-AB idle reference planted four times too strong, the
+   fitted model's output gain fell to 6 mS, its V2 clamp held the output
+   at 0.31 V, and the model bench stopped on the level check before it
+   printed the model's quiescent power (33 mW at tt). The bench now prints
+   the fitted figures first, and a tone short of 10 mW leaves only the
+   THD+N figures out, so that the agreement row has no value and fails.

@@ -134,10 +134,17 @@ def card(parameters):
 # ----------------------------------------------------------------------------
 # THD+N
 # ----------------------------------------------------------------------------
+class LevelError(MeasureError):
+    pass
+
+
 def thdn(folder, tran, noise):
     t, (v_out,) = read_vectors(folder / tran, 1)
     ratio, v1_rms = thd(t, v_out, TONE, SETTLE, cycles=2)
-    check_level(v1_rms, POUT, RLOAD)
+    try:
+        check_level(v1_rms, POUT, RLOAD)
+    except MeasureError as error:
+        raise LevelError(f"{tran}: {error}") from None
     f, (density,) = read_vectors(folder / noise, 1)
     vn_rms = integrate(f, density)
     return 20 * np.log10(ratio), vn_rms, thdn_db(ratio, vn_rms, v1_rms)
@@ -173,17 +180,7 @@ def main():
 
     parameters = fit(folder)
     (folder / "channel_fit.txt").write_text(card(parameters) + "\n")
-    simulate(folder, "model_thd", model_deck(card(parameters), POUT / gain**2))
-
-    thd_t, vn_t, thdn_t = thdn(folder, "thd_tran.txt", "thd_noise.txt")
-    thd_m, vn_m, thdn_m = thdn(folder, "model_tran.txt", "model_noise.txt")
     print(f"DC gain {gain:.5f}; the source is set for 10 mW into {RLOAD:g} ohm")
-    print(f"transistors: THD {thd_t:.2f} dB, noise {vn_t * 1e6:.3g} uVrms, THD+N {thdn_t:.2f} dB")
-    print(f"model:       THD {thd_m:.2f} dB, noise {vn_m * 1e6:.3g} uVrms, THD+N {thdn_m:.2f} dB")
-    print("THD+N adds the .noise output integrated from 20 Hz to 20 kHz to the transient THD")
-    emit("thdn_transistor_db", thdn_t)
-    emit("thdn_model_db", thdn_m)
-    emit("thdn_delta_db", abs(thdn_m - thdn_t))
     emit("gain", gain)
     emit("pq_mw", quiescent_power(parameters) * 1e3)
     emit("gm1_us", parameters["gm1"] * 1e6)
@@ -191,6 +188,23 @@ def main():
     emit("kv_ppm", parameters["kv"] * 1e6)
     emit("iho_p_ua", parameters["iho_p"] * 1e6)
     emit("iho_n_ua", parameters["iho_n"] * 1e6)
+
+    simulate(folder, "model_thd", model_deck(card(parameters), POUT / gain**2))
+
+    # A channel or model that cannot deliver the tone gives no THD+N, so the
+    # agreement row has no value and fails, while the fit's figures stand.
+    try:
+        thd_t, vn_t, thdn_t = thdn(folder, "thd_tran.txt", "thd_noise.txt")
+        thd_m, vn_m, thdn_m = thdn(folder, "model_tran.txt", "model_noise.txt")
+    except LevelError as error:
+        print(f"no THD+N comparison: {error}")
+        return
+    print(f"transistors: THD {thd_t:.2f} dB, noise {vn_t * 1e6:.3g} uVrms, THD+N {thdn_t:.2f} dB")
+    print(f"model:       THD {thd_m:.2f} dB, noise {vn_m * 1e6:.3g} uVrms, THD+N {thdn_m:.2f} dB")
+    print("THD+N adds the .noise output integrated from 20 Hz to 20 kHz to the transient THD")
+    emit("thdn_transistor_db", thdn_t)
+    emit("thdn_model_db", thdn_m)
+    emit("thdn_delta_db", abs(thdn_m - thdn_t))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,8 @@
 
 import subprocess
 
+import numpy as np
+
 import pytest
 
 from meas import bench_model
@@ -44,3 +46,13 @@ def test_a_missing_corner_parameter_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VLV", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_VLV"):
         bench_model.corner_parameter("vlv")
+
+
+def test_a_tone_short_of_10_mw_is_a_level_error(tmp_path):
+    t = np.linspace(0, 2.5e-3, 5001)
+    amplitude = np.sqrt(2 * 2.3e-3 * 32)
+    np.savetxt(tmp_path / "tran.txt", np.column_stack([t, amplitude * np.sin(2e3 * np.pi * t)]))
+    f = np.logspace(1, 4.5, 50)
+    np.savetxt(tmp_path / "noise.txt", np.column_stack([f, np.full_like(f, 40e-9)]))
+    with pytest.raises(bench_model.LevelError, match="2.3 mW"):
+        bench_model.thdn(tmp_path, "tran.txt", "noise.txt")
