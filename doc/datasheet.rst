@@ -1,0 +1,507 @@
+.. ===========================================================================
+.. datasheet.rst : class-G headphone driver channel datasheet
+.. ===========================================================================
+
+essgdrive class-G headphone driver channel
+==========================================
+
+1. Description
+--------------
+
+essgdrive is one channel of a headphone driver for a portable audio codec
+on IHP SG13G2. It is an inverting amplifier with a gain of -1 on 10 kohm
+rppd resistors around a three-stage amplifier whose output is split into a
+low stage on +/-0.6 V and a high stage on +/-1.5 V. A differential pair
+per polarity compares OUT with a switching point of +/-0.40 V (two thirds
+of the low rail) and steers its 10 uA tail between the gates of the two
+stages, so the load is carried from the low rails at small signals and from
+the high rails at large ones with a smooth handover. At enable the channel
+mutes its input, trims its own output offset with a 6-bit current DAC and
+an offset comparator, and unmutes. A calibration sequencer in
+sg13g2_stdcell runs the enable sequence from a 1 MHz clock.
+
+Features:
+
+* THD+N at 1 kHz, 10 mW into 32 ohm, -91.3 dB typical, at most -78.7 dB
+  over the corners (extracted output core)
+* 5.8 uVrms output noise, 20 Hz to 20 kHz
+* output offset within +/-0.71 mV after the automatic trim over corners and
+  mismatch
+* 1.04 mW quiescent power, calibrated and unmuted
+* enable to calibrated output in 146 us, with at most 18.4 mV at the load
+* no current drawn backwards into the low rails, also when clipped
+* output core (both output stages and the handover) drawn and extracted
+
+2. Block diagram
+----------------
+
+The channel is built as shown below. The sequencer's outputs reach the
+analog blocks through level shifters (lsup), and the comparator's decision
+returns through one (lsdown).
+
+.. code-block:: text
+
+                             Rf 10k
+                +-------------/\/\/------------------------------+
+                |                                                |
+     IN o--/\/\/--[mute]--+-- (-) stage1 -- driver ==+== low stage (+/-VLV) ==+--o OUT
+            Rin           |   (+) AGND         |     +== high stage (+/-VHV) =+
+            10k to AGND --+-- trimdac          |           ^   ^              |
+            while muted       ^ CODE          CM1    handover (+VSW, -VSW)    |
+                              |                                               |
+       CLK, EN o-- sequencer -+-- lsup -- MUTE, ENA, DRIVE, CMP_CLK comparator(OUT, AGND)
+                     ^                                                        |
+                     +------------------ lsdown <-----------------------------+
+
+3. Pins
+-------
+
+The channel top (cell ``hpdrv``) has the pins below. Digital pins swing
+between VNH and DVDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - IN
+     - input
+     - +/-1.3 V max
+     - audio input, into Rin
+   * - OUT
+     - output
+     - +/-1.3 V max
+     - headphone output, 16 ohm or 32 ohm to AGND
+   * - AGND
+     - supply
+     - 0 V
+     - signal ground and comparator reference
+   * - VPH, VNH
+     - supply
+     - +/-1.5 V +/-10 %
+     - high rails, VPH biases the n-wells of the analog pMOS, VNH is the
+       substrate
+   * - VPL, VNL
+     - supply
+     - +/-0.6 V +/-10 %
+     - low rails, sources of the low stage
+   * - DVDD
+     - supply
+     - VNH + 1.2 V +/-10 %
+     - sequencer rail, its VSS is VNH
+   * - CLK
+     - input
+     - digital
+     - 1 MHz sequencer clock
+   * - EN
+     - input
+     - digital
+     - enable, asynchronous, low resets the sequencer and powers the
+       channel down
+   * - READY
+     - output
+     - digital
+     - calibrated and unmuted
+   * - CODE[5:0]
+     - output
+     - digital
+     - trim code in use
+
+4. Electrical characteristics
+-----------------------------
+
+The table gives every row of the specification and of the project. The
+corners are tt (1.5 V and 0.6 V rails, 27 C), ss_cold (1.35 V and 0.54 V,
+-40 C) and ff_hot (1.65 V and 0.66 V, 85 C), with the sequencer rail at
+1.2 V +/-10 %. Min and max are taken over the corners and, where a row
+has mismatch samples, over 30 samples at each corner. Every figure comes
+from one run, the ``signoff run`` of ``.ci/run`` on a clean clone of commit a349489, started on 2026-12-22 at 21:17 UTC (the run of 8685ccd
+at 20:19 UTC gave the same value in every row). Source names what
+was simulated: "extracted" is the channel on transistors with the output
+core (outstage and handover) from its extracted layout and the other cells
+from their schematics, "schematic" has every cell from its schematic, and
+"model" is the Verilog-A model fitted at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Typical (tt)
+     - Min
+     - Max
+     - Source
+   * - THD+N, 1 mW into 32 ohm
+     - 1 kHz
+     - at most -70 dB
+     - -89.5 dB
+     - -89.5 dB
+     - -86.5 dB
+     - extracted
+   * - THD+N, 10 mW into 32 ohm, through the handover
+     - 1 kHz
+     - at most -60 dB
+     - -91.3 dB
+     - -92.2 dB
+     - -78.7 dB
+     - extracted
+   * - THD+N, 10 mW into 32 ohm, stretch target
+     - 1 kHz, gates nothing
+     - at most -80 dB
+     - -91.3 dB
+     - -92.2 dB
+     - -78.7 dB (missed at ss_cold)
+     - extracted
+   * - THD+N, 1 mW into 16 ohm
+     - 1 kHz
+     - at most -65 dB
+     - -86.7 dB
+     - -86.7 dB
+     - -84.8 dB
+     - extracted
+   * - Output noise
+     - 20 Hz to 20 kHz, .noise, tt
+     - at most 12 uVrms
+     - 5.78 uVrms
+     -
+     -
+     - extracted
+   * - Output offset after trim
+     - code of the search, 30 samples a corner
+     - -2 to 2 mV
+     - -0.47 to 0.42 mV
+     - -0.58 mV
+     - 0.71 mV
+     - extracted
+   * - Output offset before trim, sigma
+     - 30 samples a corner
+     - at most 5 mV
+     - 0.398 mV
+     - 0.386 mV
+     - 0.504 mV
+     - extracted
+   * - Comparator input offset, sigma
+     - 30 samples a corner
+     - at most 0.4 mV
+     - 0.152 mV
+     - 0.131 mV
+     - 0.211 mV
+     - schematic
+   * - Enable to calibrated, unmuted output
+     - 1 MHz clock
+     - at most 200 us
+     - 146.2 us
+     - 146.2 us
+     - 146.2 us
+     - extracted
+   * - Gain after calibration
+     - 1 kHz into 32 ohm, tt
+     - -1.01 to -0.99
+     - -0.99995
+     -
+     -
+     - extracted
+   * - Gain after calibration
+     - 1 kHz into 32 ohm
+     - -1.02 to -0.98
+     - -0.99995
+     - -1.00000
+     - -0.99981
+     - extracted
+   * - Quiescent power, all rails
+     - calibrated, unmuted, no signal, tt
+     - at most 1.9 mW
+     - 1.037 mW
+     -
+     -
+     - extracted
+   * - Power-down draw, all rails
+     - EN low, printed by the system bench, no row
+     - none
+     - 0.025 uW
+     - 0.015 uW
+     - 0.149 uW
+     - extracted
+   * - Phase margin into 16 ohm
+     - OUT held at 0 and +/-0.6 V
+     - at least 55 deg
+     - 61.6 deg
+     - 59.6 deg
+     - 71.7 deg
+     - extracted
+   * - Phase margin into 200 pF
+     - open load, OUT at 0 and +/-0.6 V
+     - at least 55 deg
+     - 71.8 deg
+     - 70.4 deg
+     - 73.9 deg
+     - extracted
+   * - Phase margin into 16 ohm at +/-VSW
+     - both output stages conduct
+     - at least 55 deg
+     - 67.7 deg
+     - 65.2 deg
+     - 71.5 deg
+     - extracted
+   * - Phase margin into 200 pF at +/-VSW
+     - open load
+     - at least 55 deg
+     - 73.3 deg
+     - 68.5 deg
+     - 75.1 deg
+     - extracted
+   * - Bias start-up
+     - enable to half the reference current
+     - at most 50 us
+     - 0.069 us
+     - 0.039 us
+     - 0.133 us
+     - schematic
+   * - Largest output during the trim search
+     - 0.8 V tone on IN from before EN
+     - at most 25 mV
+     - 8.44 mV
+     - 5.29 mV
+     - 8.48 mV
+     - extracted
+   * - Largest output, EN to READY
+     - 0.8 V tone on IN from before EN
+     - at most 25 mV
+     - 8.44 mV
+     - 8.44 mV
+     - 18.4 mV
+     - extracted
+   * - Largest output, ENA to 30 us after DRIVE
+     - +/-3 mV at stage 1, tone on IN
+     - at most 25 mV
+     - 15.7 mV
+     - 10.5 mV
+     - 21.3 mV
+     - extracted
+   * - Reverse current into the low rails
+     - 1.6 V peak into 32 ohm, 16 ohm ramp to +/-0.9 V
+     - at most 1 mA
+     - 0 mA
+     - 0 mA
+     - 0 mA
+     - extracted
+   * - Fold-back at clipping
+     - same tone and ramp
+     - at most 10 mV
+     - 0.14 mV
+     - 0.14 mV
+     - 2.80 mV
+     - extracted
+   * - Model against transistors, THD+N
+     - 10 mW into 32 ohm, absolute difference
+     - at most 3 dB
+     - 0.03 dB
+     - 0.003 dB
+     - 1.17 dB
+     - model and extracted
+   * - Model quiescent power
+     - fitted idle currents
+     - at most 1.9 mW
+     - 1.037 mW
+     - 0.655 mW
+     - 1.511 mW
+     - model
+   * - Sequencer bench, failed checks
+     - RTL through d_cosim on the model, 15 cases
+     - 0
+     - 0
+     -
+     -
+     - model and RTL
+   * - Reset test, unknown outputs
+     - Icarus, EN unknown then low
+     - 0
+     - 0
+     -
+     -
+     - RTL
+   * - Flow, routing violations
+     - stock OpenROAD flow, sg13g2_stdcell, 1 MHz
+     - 0
+     - 0
+     -
+     -
+     - routed sequencer
+   * - Flow, worst setup slack
+     - slow and fast corners, 5 % derate
+     - at least 0 ns
+     - 19.6 ns
+     -
+     -
+     - routed sequencer
+   * - Flow, worst hold slack
+     - slow and fast corners, 5 % derate
+     - at least 0 ns
+     - 0.126 ns
+     -
+     -
+     - routed sequencer
+
+THD+N is the transient THD over two 1 kHz cycles after 0.5 ms of settling,
+with the trim code applied as a pin, plus the output noise integrated from
+.noise from 20 Hz to 20 kHz at the same corner. The noise of the clocked
+comparator is not part of it: the comparator is powered down once READY
+rises.
+
+5. Typical performance curves
+-----------------------------
+
+5.1 THD+N against output power
+   THD+N at 1 kHz into 16 ohm and 32 ohm from the model fitted at tt,
+   ``doc/model_thdn_power.png``, made by ``make sweep-power``. The model
+   agrees with the transistors within 0.1 dB at 10 mW into 32 ohm at tt
+   (section 4). The curve's clipping point comes from the model's current
+   limit and headroom, 24 mW into 16 ohm and 32 mW into 32 ohm at 1 %
+   THD+N. Into 32 ohm the model clips at 1.39 V against the transistors'
+   1.12 V, so that end of the curve is optimistic. Details and tables are in ``doc/model_sweeps.rst``.
+
+   .. image:: model_thdn_power.png
+
+5.2 THD against frequency
+   THD from 20 Hz to 20 kHz at 1 mW and 10 mW into 32 ohm from the model,
+   with one transistor run at 20 kHz and 10 mW beside it,
+   ``doc/model_thd_frequency.png``, made by ``make sweep-frequency``. The
+   model has no late handover (thesis "Class-G Headphones Amplifier",
+   equation 36), so only the transistor point shows it: -65.2 dB at
+   20 kHz and 10 mW, against -83.8 dB from the model. Below about 5 kHz
+   the model gives -101.9 dB at 1 mW and -92 dB at 10 mW.
+
+   .. image:: model_thd_frequency.png
+
+5.3 Supply power against load power
+   Class G against the same amplifier on the high rails alone, from the
+   model at tt, ``doc/model_supply_power.png``, made by
+   ``make sweep-supply``. Class G saves 41 % at idle (1.04 mW against
+   1.77 mW), 52 to 57 % between 0.1 and 1 mW and 10 % at 10 mW into
+   32 ohm. The model adds the whole output current to its idle current, so
+   at the lowest levels it overstates both curves.
+
+   .. image:: model_supply_power.png
+
+5.4 Offset before and after trim
+   Output offset of every mismatch sample of the trim bench before and
+   after the search, 30 samples at each corner, ``doc/trim_offset.png``,
+   made by ``python3 -m meas.datasheet_plots build/signoff/hpdrv`` in the
+   folder of the 8685ccd run, whose values equal those of a349489. Before trim the ff_hot samples sit about 3.5 mV high, the
+   systematic offset of stage 1 at 85 C, which the search removes.
+
+   .. image:: trim_offset.png
+
+5.5 Enable and calibration
+   The whole channel with its sequencer at tt (system bench): a 0.8 V
+   1 kHz tone on IN from before EN, EN at 10 us, the trim search, READY and
+   the tone at the output, ``doc/calibration.png``, from the same command
+   and run.
+
+   .. image:: calibration.png
+
+5.6 Layout of the output core
+   Low and high output stages with their Miller capacitors (left) and the
+   handover pairs (right), ``doc/core_layout.png``, written by
+   ``layout/core.py`` (``make layout``).
+
+   .. image:: core_layout.png
+
+6. Enable and calibration timing
+--------------------------------
+
+EN is asynchronous. Its rise passes a two-stage synchroniser, and the
+sequence then counts rising edges of CLK as in the table below (edge 1 is
+the first rising edge after EN rises). The sequencer bench on the model
+checks these edges for EN released at four phases of CLK and after EN
+dropped in the wait and in the search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Event
+   * - 1, 2
+     - synchroniser
+   * - 3
+     - ENA rises: bias and amplifier start, input muted, output stage held
+       at idle (high devices off, low gates on idle replicas, V1 on a
+       replica)
+   * - 75
+     - DRIVE rises and releases the output stage, 72 cycles after ENA
+   * - 99
+     - trial of bit 5, then 8 cycles a bit: trial, 6 cycles of
+       settling, one cycle of comparator clock, decision
+   * - 147
+     - last decision, MUTE falls, the comparator powers down, READY rises
+
+At 1 MHz READY rises 146 to 147 us after EN, as the phase of EN against
+CLK allows. EN falling at any time returns the sequencer to reset at once
+(ENA, DRIVE and READY low, MUTE high, CODE = 32), and a new rise runs the
+whole sequence again.
+
+7. Application information
+--------------------------
+
+7.1 Rails
+   The n-wells of every analog pMOS sit at VPH and the substrate at VNH,
+   so VPL must never rise above VPH and VNL never fall below VNH, or the
+   low stage's junctions conduct. The system bench ramps all five rails
+   together in 2 us with EN low, and the start-up bench ramps VPH, VNH and
+   DVDD over 10 us and raises EN 20 us later. Other orders were not
+   simulated. Hold EN low until every rail is within its range.
+
+7.2 Power-down
+   With EN low the sequencer is in reset, the bias and the amplifier are
+   off and the vswitch dividers are cut. The system bench reads the draw
+   of all rails with EN low, from 6 to 9.5 us with the rails up since 2 us:
+   0.025 uW at tt, 0.015 uW at ss_cold and 0.149 uW at ff_hot (same run).
+
+7.3 Load
+   The channel drives 16 ohm and 32 ohm headphones to AGND. Into 16 ohm
+   the output follows -IN within 1 % up to 0.86 V at tt, 0.71 V at
+   ss_cold and 0.89 V at ff_hot (clip bench, same run). An open load of
+   200 pF keeps at least 55 degrees of phase margin. The low rails come
+   from step-down converters that cannot sink current, and no current flows
+   back into them, also at clipping.
+
+7.4 Stereo use
+   Two channels whose loads share one ground return cross-talk through
+   that return. With 0.1 ohm shared by two 32 ohm earpieces, one channel at
+   10 mW and the other's input at AGND, the crosstalk across the earpieces
+   is -50.1 dB at 1 kHz and at 10 kHz, the return's divider 20 log(0.1 /
+   32.1). It scales with the return resistance. From two channel models on
+   the tt card (``make sweep-stereo``). The model has ideal rails, so
+   coupling through the supplies, substrate or package is not in it.
+
+8. Unmet items
+--------------
+
+The items below are not met, or were not run, and are stated here so that
+an integrator can design around them.
+
+* The stretch target of -80 dB THD+N at 10 mW into 32 ohm is missed at
+  ss_cold (-78.7 dB), where the gain network's rppd voltage coefficient
+  sets the second harmonic. It gates nothing.
+* THD at 20 kHz and 10 mW into 32 ohm is -65.2 dB on the transistors at tt
+  (one run outside CI, ``make sweep-frequency``), 18.6 dB above the model.
+  The model has no late handover (thesis equation 36), which is the likely
+  cause, but the circuit was not analysed further at that frequency. No
+  row holds the channel at 20 kHz.
+* The model is fitted at one corner and load at a time. Into 16 ohm its
+  fit needs the clipped ends of the DC sweep left out, which the sweep
+  target does and the model bench does not. Into 32 ohm it clips at
+  1.39 V against the transistors' 1.12 V, so its THD+N curve above about
+  20 mW is optimistic.
+* One planted fault (the class-AB idle reference at L = 2 um) is not
+  counted as caught: it raises the model's quiescent power to 33 mW at tt,
+  but the model bench gives no figure at ff_hot under it. It is a listed
+  miss in ``signoff/pending``.
+* The sequencer's own supply current is not in the quiescent power, since
+  the logic runs in d_cosim.
+* Outside CI, the clip bench at one crossing of the ranges (X7 in
+  ``doc/crossings.rst``) stops at a level shifter, and the crossings were not
+  run for the system, trim and noise benches.

@@ -85,11 +85,13 @@ channel bench simulates the output core (outstage and handover) from its
 extracted layout and the other blocks from their schematics (signoff's
 table marks these rows "on the schematic", and its notes list the nine
 cells that were simulated from their schematic netlists). Every figure
-comes from one run: the `signoff run` of `.ci/run` on a clean clone of commit a23c1d1 on 2026-12-22, started at 15:27 UTC,
-which took 35 minutes on 8 cores and ended in SIGNOFF PASS for the drawn
-core and SIGNOFF OPEN for the channel, with only the rows of the parts not
-built yet open. A later checkout's own figures are those of its
-`signoff run`, written to `build/signoff/hpdrv/spec/table.md`.
+comes from one run: the `signoff run` of `.ci/run` on a clean clone of
+commit a349489 on 2026-12-22, started at 21:17 UTC, which took 40 minutes
+on 8 cores and ended in SIGNOFF PASS for the drawn core and SIGNOFF FAIL
+for the channel only because one planted fault was not caught (below); every
+row of the channel was met. A later checkout's own figures are those of its `signoff run`,
+written to `build/signoff/hpdrv/spec/table.md`. The datasheet
+(`doc/datasheet.rst`) gives the same figures with their conditions.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -97,30 +99,44 @@ built yet open. A later checkout's own figures are those of its
 | THD+N, 10 mW into 32 ohm, through the handover | at most -60 dB | -91.3 dB | -78.7 dB | -92.2 dB |
 | THD+N, 1 mW into 16 ohm | at most -65 dB | -86.7 dB | -86.1 dB | -84.8 dB |
 | Output noise, 20 Hz to 20 kHz | at most 12 uVrms at tt | 5.78 uVrms |  |  |
-| Output offset after trim, 30 samples | -2 to 2 mV | -0.23 to 0.55 mV | -0.35 to 0.40 mV | -0.31 to 0.47 mV |
-| Output offset before trim, sigma of 30 samples | at most 5 mV | 0.482 mV | 0.458 mV | 0.579 mV |
-| Comparator input offset, sigma of 30 samples | at most 0.4 mV | 0.163 mV | 0.139 mV | 0.206 mV |
+| Output offset after trim, 30 samples | -2 to 2 mV | -0.47 to 0.42 mV | -0.58 to 0.38 mV | -0.46 to 0.71 mV |
+| Output offset before trim, sigma of 30 samples | at most 5 mV | 0.398 mV | 0.386 mV | 0.504 mV |
+| Comparator input offset, sigma of 30 samples | at most 0.4 mV | 0.152 mV | 0.131 mV | 0.211 mV |
 | Bias start-up, enable to half current | at most 50 us | 0.069 us | 0.133 us | 0.039 us |
 | Calibration time, EN to READY | at most 200 us | 146.2 us | 146.2 us | 146.2 us |
 | Gain after calibration, 1 kHz into 32 ohm | -0.99 to -1.01 at tt, -0.98 to -1.02 | -0.99995 | -0.99981 | -1.00000 |
 | Quiescent power, calibrated | at most 1.9 mW at tt | 1.037 mW |  |  |
-| Largest output during the trim search | at most 25 mV | 8.45 mV | 8.48 mV | 5.29 mV |
-| Largest output, EN to READY | at most 25 mV | 8.45 mV | 10.48 mV | 18.37 mV |
+| Largest output during the trim search | at most 25 mV | 8.44 mV | 8.48 mV | 5.29 mV |
+| Largest output, EN to READY | at most 25 mV | 8.44 mV | 10.48 mV | 18.37 mV |
 | Largest output, ENA to 30 us after DRIVE, +/-3 mV at stage 1 | at most 25 mV | 15.7 mV | 10.5 mV | 21.3 mV |
 | Phase margin, 16 ohm, OUT at 0 and +/-0.6 V | at least 55 deg | 61.6 deg | 62.4 deg | 59.6 deg |
 | Phase margin, 200 pF, OUT at 0 and +/-0.6 V | at least 55 deg | 71.8 deg | 73.9 deg | 70.4 deg |
 | Phase margin, 16 ohm, OUT at +/-VSW | at least 55 deg | 67.7 deg | 70.2 deg | 65.2 deg |
 | Phase margin, 200 pF, OUT at +/-VSW | at least 55 deg | 73.3 deg | 73.8 deg | 68.5 deg |
 | Reverse current into the low rails at clipping | at most 1 mA | 0 mA | 0 mA | 0 mA |
-| Fold-back at clipping | at most 10 mV | 0.14 mV | 2.72 mV | 2.80 mV |
+| Fold-back at clipping | at most 10 mV | 0.14 mV | 2.78 mV | 2.80 mV |
+| Model against transistors, THD+N at 10 mW into 32 ohm | at most 3 dB | 0.03 dB | 0.003 dB | 1.17 dB |
+| Model quiescent power | at most 1.9 mW | 1.037 mW | 0.655 mW | 1.511 mW |
+| Sequencer bench, failed checks | 0 | 0 |  |  |
+| Reset test, unknown outputs | 0 | 0 |  |  |
+| Flow: routing violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 19.6 ns, 0.126 ns |  |  |
+
+The planted faults are in `tests/faults/`. In the same run four were caught
+by their rows: the sequencer's comparator sense (sequencer bench), the
+layout's replica width (LVS), the V1 hold replica (enable_quiet_offset) and
+the comparator pair (comparator_offset_sigma at ff_hot). The class-AB idle
+reference fault, which moves the model's fitted quiescent power to 33 mW at
+tt, is a listed miss in `signoff/pending`: at ff_hot the model bench's fit
+stops on the faulted loop and gives no figure, which signoff counts as an
+error rather than a catch.
 
 The stretch target of -80 dB at 10 mW into 32 ohm is missed at ss_cold
-(-78.7 dB); it gates nothing. In that run no operating point of the loop,
-thd or noise bench came through ngspice's transient fallback, and one of the
-90 trim samples (tt, sample 19) stopped at the stage-1 start-up and ran
-through in its second attempt, with KLU (`meas/bench_trim.py`).
+(-78.7 dB); it gates nothing. In that run two of the 90 trim samples
+(ff_hot, samples 2 and 15) stopped at the stage-1 start-up and ran through
+in their second attempt, with KLU (`meas/bench_trim.py`).
 
-Phase margins are the lowest of the hold points. At +/-VSW the loop bench
+Phase margins are the lowest of the hold points. The figures of the
+right-half-plane pole below are from the CI run of commit a23c1d1. At +/-VSW the loop bench
 reads the margin at the crossover above the slow right-half-plane pole that
 the handover adds there (18 Hz at +VSW and 57 Hz at -VSW into 16 ohm at tt,
 6.1 and 1.2 Hz at ss_cold, 3.2 and 4.3 kHz at ff_hot, and 3.3 kHz at +VSW
