@@ -319,3 +319,7 @@ A faulted channel that cannot deliver the tone
    printed the model's quiescent power (33 mW at tt). The bench now prints
    the fitted figures first, and a tone short of 10 mW leaves only the
    THD+N figures out, so that the agreement row has no value and fails.
+   At ff_hot the faulted loop's margin is beyond any gm2 of the model, so
+   the fit itself stops before the quiescent power is printed, and signoff
+   counts the row as an error under that fault. The fault stays a listed
+   miss until the bench prints the idle power ahead of the loop fit.
