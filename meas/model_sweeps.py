@@ -400,6 +400,12 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+def block(target, parts, failures=()):
+    """A document block: its parts, the command that made it and any failures."""
+    return "\n\n".join(list(parts) + [f"Made by {command(target)}."]
+                        + [f"Failed: {failure}." for failure in failures])
+
+
 def figure(name, caption):
     return f".. figure:: {name}\n   :width: 640px\n\n   {caption}"
 
@@ -522,13 +528,12 @@ def sweep_fit():
                      f"{p['a1']:.0f}", f"{p['iho_p'] * 1e6:.2f} / {p['iho_n'] * 1e6:.2f}",
                      f"{(p['iq_high'] + p['iq_low']) * 1e3:.3f}", f"{one['dropped']}",
                      db(one["thdn_transistor_db"]), db(one["thdn_model_db"])])
-    text = "\n\n".join([
+    text = block("fit", [
         "The cards fitted at tt are summarised in the following table. The THD+N "
         "columns hold 10 mW at 1 kHz into the card's own load, from the transistors "
         "of the fit run and from the model on its card.",
         table(["Load (ohm)", "gm1 (uS)", "gm2 (uS)", "g3 (mS)", "A1", "iho_p / iho_n (uA)",
-               "Idle, both pairs (mA)", "Points dropped", "THD+N trans. (dB)", "THD+N model (dB)"], rows),
-        f"Made by {command('fit')}."])
+               "Idle, both pairs (mA)", "Points dropped", "THD+N trans. (dB)", "THD+N model (dB)"], rows)])
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(results, indent=1))
     return text, []
@@ -583,15 +588,14 @@ def sweep_limit():
                          f"{model_level:.3f}", f"{model_level / load * 1e3:.1f}"])
 
     found = min(imax[(16, "pull-up")], imax[(16, "pull-down")])
-    text = "\n\n".join([
+    text = block("limit", [
         "The following table gives the largest output of a DC sweep of IN to "
         f"+/-{DC_SPAN:g} V, from the transistors at tt and from the model on the card "
         "fitted at tt into the same load. The transistor current includes the "
         "current into Rf, as the model's output current does.",
         table(["Load (ohm)", "Side", "Trans. OUT (V)", "Trans. current (mA)",
                "Model OUT (V)", "Model load current (mA)"], rows),
-        f"The smaller flat top into 16 ohm is {found * 1e3:.1f} mA, which sets imax.",
-        f"Made by {command('limit')}."])
+        f"The smaller flat top into 16 ohm is {found * 1e3:.1f} mA, which sets imax."])
     return text, []
 
 
@@ -678,7 +682,7 @@ def sweep_power():
         axes.set_ylim(top=0)
 
     plot("model_thdn_power.png", draw)
-    text = "\n\n".join([
+    text = block("power", [
         "THD+N of the model at 1 kHz is given in the following table, each load on the "
         "card fitted at tt into that load. The noise column is the model's .noise output "
         "from 20 Hz to 20 kHz, and the 1 % column is the fundamental power at which "
@@ -687,8 +691,7 @@ def sweep_power():
                "10 mW (dB)", "10 mW trans. (dB)", "1 % THD+N (mW)"], rows),
         figure("model_thdn_power.png",
                "THD+N against output power at 1 kHz, channel model at tt on the card of "
-               f"each load, with the transistors at 10 mW. Made by {command('power')}."),
-        f"Made by {command('power')}."])
+               f"each load, with the transistors at 10 mW. Made by {command('power')}.")])
     return text, []
 
 
@@ -769,15 +772,14 @@ def sweep_frequency():
         axes.set_title("Channel model at tt into 32 ohm, 32 ohm card", fontsize=9)
 
     plot("model_thd_frequency.png", draw)
-    text = "\n\n".join([
+    text = block("frequency", [
         "THD of the model into 32 ohm on the card fitted at tt into 32 ohm is given in the "
         "following table, with the transistors at 10 mW beside it at 1 kHz (from the fit "
         f"run) and at {HIGH_TONE / 1e3:g} kHz. The harmonics are counted to the tenth.",
         table(["Frequency (Hz)", "1 mW (dB)", "10 mW (dB)"], rows),
         figure("model_thd_frequency.png",
                "THD against frequency into 32 ohm, channel model at tt on the 32 ohm card, "
-               f"with the transistors at 10 mW. Made by {command('frequency')}."),
-        f"Made by {command('frequency')}."] + [f"Failed: {failure}." for failure in failures])
+               f"with the transistors at 10 mW. Made by {command('frequency')}.")], failures)
     return text, failures
 
 
@@ -844,7 +846,7 @@ def sweep_supply():
         axes.set_title("Channel model at tt, 1 kHz, card of each load", fontsize=9)
 
     plot("model_supply_power.png", draw)
-    text = "\n\n".join([
+    text = block("supply", [
         "Supply power of the model at 1 kHz is given in the following table, class G "
         "against the same model with VPL tied to VPH and VNL to VNH, on the card "
         "fitted at tt into each load. The last row of each load is the highest "
@@ -853,8 +855,7 @@ def sweep_supply():
                "Saved (%)"], rows),
         figure("model_supply_power.png",
                "Supply power against load power at 1 kHz, channel model at tt on the card "
-               f"of each load. Made by {command('supply')}."),
-        f"Made by {command('supply')}."])
+               f"of each load. Made by {command('supply')}.")])
     return text, []
 
 
@@ -890,14 +891,13 @@ def sweep_stereo():
                      db(crosstalk_db(t, across_left, across_right, f0, SETTLE)),
                      db(crosstalk_db(t, v_left, v_right, f0, SETTLE))])
 
-    text = "\n\n".join([
+    text = block("stereo", [
         "Crosstalk of the stereo pair is given in the following table, from two channel "
         "models on the card fitted at tt into 32 ohm, with both loads returned through "
         f"{RETURN:g} ohm to AGND. The left channel delivers 10 mW, and the right one has "
         "its input at AGND through the source resistance. Crosstalk is the right tone "
         "over the left one, across the earpieces and at the output pins.",
-        table(["Tone (Hz)", "Left power (mW)", "Across the loads (dB)", "At the pins (dB)"], rows),
-        f"Made by {command('stereo')}."])
+        table(["Tone (Hz)", "Left power (mW)", "Across the loads (dB)", "At the pins (dB)"], rows)])
     return text, []
 
 
