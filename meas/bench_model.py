@@ -83,7 +83,15 @@ def simulate(folder, name, text):
 # ----------------------------------------------------------------------------
 # Fit
 # ----------------------------------------------------------------------------
-def fit(folder):
+def idle_currents(folder):
+    """Idle current of the high and the low rail pair (A), from the idle transient."""
+    t, (i_vph, i_vnh, i_vpl, i_vnl) = read_vectors(folder / "model_idle.txt", 4)
+    iq_high = 0.5 * (model_fit.idle(t, -i_vph, 20e-6) + model_fit.idle(t, i_vnh, 20e-6))
+    iq_low = 0.5 * (model_fit.idle(t, -i_vpl, 20e-6) + model_fit.idle(t, i_vnl, 20e-6))
+    return iq_high, iq_low
+
+
+def fit(folder, iq_high, iq_low):
     vlv = corner_parameter("vlv")
     vsw = 2 * vlv / 3
     _, (v_out, v_in, v_sum, v_1, *_) = read_vectors(folder / "model_dc.txt", 8)
@@ -93,10 +101,6 @@ def fit(folder):
     if back["c1"] >= 0:
         raise MeasureError("OUT does not fall as V1 rises: the back end lost its sign")
     g3 = -1 / (RLOAD * back["c1"] * A2)
-
-    t, (i_vph, i_vnh, i_vpl, i_vnl) = read_vectors(folder / "model_idle.txt", 4)
-    iq_high = 0.5 * (model_fit.idle(t, -i_vph, 20e-6) + model_fit.idle(t, i_vnh, 20e-6))
-    iq_low = 0.5 * (model_fit.idle(t, -i_vpl, 20e-6) + model_fit.idle(t, i_vnl, 20e-6))
 
     f, gain = loop_gain(folder)
     beta = (RIN + RSOURCE) / (RIN + RSOURCE + rf)
@@ -120,10 +124,9 @@ def fit(folder):
     return parameters
 
 
-def quiescent_power(parameters):
+def quiescent_power(iq_high, iq_low):
     """Supply power of the model at idle (W), from its rail currents."""
-    return 2 * (corner_parameter("vdd") * parameters["iq_high"]
-                + corner_parameter("vlv") * parameters["iq_low"])
+    return 2 * (corner_parameter("vdd") * iq_high + corner_parameter("vlv") * iq_low)
 
 
 def card(parameters):
@@ -166,6 +169,20 @@ def main():
     folder = run_dir()
     simulate(folder, "model_blocks", transistor_deck("benches/model_blocks.sp", {"rload": RLOAD}))
 
+    # idle power first, so that a channel whose loop cannot be fitted still
+    # gives the figure that its idle currents set
+    iq_high, iq_low = idle_currents(folder)
+    emit("pq_mw", quiescent_power(iq_high, iq_low) * 1e3)
+
+    # A failed loop or THD+N run leaves the agreement row without a value,
+    # which fails it; the bench itself returns normally.
+    try:
+        compare(folder, iq_high, iq_low)
+    except MeasureError as error:
+        print(f"no model fit or THD+N comparison: {error}")
+
+
+def compare(folder, iq_high, iq_low):
     # The source is set from the measured gain, so that model and transistors
     # both deliver 10 mW even where the gain is off; the thd deck takes the
     # tone's level as a power into the load at unity gain.
@@ -178,11 +195,10 @@ def main():
         simulate(folder, "loop", loop)
         transistors.result()
 
-    parameters = fit(folder)
+    parameters = fit(folder, iq_high, iq_low)
     (folder / "channel_fit.txt").write_text(card(parameters) + "\n")
     print(f"DC gain {gain:.5f}; the source is set for 10 mW into {RLOAD:g} ohm")
     emit("gain", gain)
-    emit("pq_mw", quiescent_power(parameters) * 1e3)
     emit("gm1_us", parameters["gm1"] * 1e6)
     emit("a1", parameters["a1"])
     emit("kv_ppm", parameters["kv"] * 1e6)
@@ -193,12 +209,8 @@ def main():
 
     # A channel or model that cannot deliver the tone gives no THD+N, so the
     # agreement row has no value and fails, while the fit's figures stand.
-    try:
-        thd_t, vn_t, thdn_t = thdn(folder, "thd_tran.txt", "thd_noise.txt")
-        thd_m, vn_m, thdn_m = thdn(folder, "model_tran.txt", "model_noise.txt")
-    except LevelError as error:
-        print(f"no THD+N comparison: {error}")
-        return
+    thd_t, vn_t, thdn_t = thdn(folder, "thd_tran.txt", "thd_noise.txt")
+    thd_m, vn_m, thdn_m = thdn(folder, "model_tran.txt", "model_noise.txt")
     print(f"transistors: THD {thd_t:.2f} dB, noise {vn_t * 1e6:.3g} uVrms, THD+N {thdn_t:.2f} dB")
     print(f"model:       THD {thd_m:.2f} dB, noise {vn_m * 1e6:.3g} uVrms, THD+N {thdn_m:.2f} dB")
     print("THD+N adds the .noise output integrated from 20 Hz to 20 kHz to the transient THD")

@@ -504,7 +504,7 @@ def fit_one(load):
     bench_model.RLOAD = float(load)
     os.environ["SPICE_USERINIT_DIR"] = str(userinit(load))
 
-    parameters = bench_model.fit(refit)
+    parameters = bench_model.fit(refit, *bench_model.idle_currents(refit))
     card = bench_model.card(parameters)
     bench_model.simulate(refit, "model_thd", bench_model.model_deck(card, POUT))
     thd_t, vn_t, thdn_t = bench_model.thdn(run, "thd_tran.txt", "thd_noise.txt")

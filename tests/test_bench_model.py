@@ -56,3 +56,20 @@ def test_a_tone_short_of_10_mw_is_a_level_error(tmp_path):
     np.savetxt(tmp_path / "noise.txt", np.column_stack([f, np.full_like(f, 40e-9)]))
     with pytest.raises(bench_model.LevelError, match="2.3 mW"):
         bench_model.thdn(tmp_path, "tran.txt", "noise.txt")
+
+
+def test_a_failed_fit_still_gives_the_idle_power(monkeypatch, tmp_path, capsys):
+    def no_loop(folder, iq_high, iq_low):
+        raise MeasureError("no gm2 gives the loop's margin")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.5")
+    monkeypatch.setenv("SIGNOFF_VLV", "0.6")
+    monkeypatch.setattr(bench_model, "simulate", lambda folder, name, text: "")
+    monkeypatch.setattr(bench_model, "transistor_deck", lambda body, parameters: "")
+    monkeypatch.setattr(bench_model, "idle_currents", lambda folder: (200e-6, 100e-6))
+    monkeypatch.setattr(bench_model, "compare", no_loop)
+    bench_model.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert "pq_mw = 0.72" in lines
+    assert not any(line.startswith("thdn_delta_db") for line in lines)
