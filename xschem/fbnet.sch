@@ -34,14 +34,14 @@ C {devices/lab_wire.sym} 0 -230 0 0 {name=l2 lab=NIN}
 N 0 -180 0 -150 {lab=NIN}
 N 0 -180 260 -180 {lab=NIN}
 N 260 -180 260 -150 {lab=NIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 -120 0 0 {name=MIN_N l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {40 um, with MIN_P near 100 ohm at SUM = 0} -320 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 -120 0 0 {name=MIN_N l=0.45u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {120 um, with MIN_P near 35 ohm at SUM = 0} -320 -200 0 0 0.2 0.2 {}
 N -40 -120 -80 -120 {lab=MUTE_B}
 C {devices/lab_pin.sym} -80 -120 0 0 {name=l3 lab=MUTE_B}
 N 0 -120 50 -120 {lab=VNH}
 C {devices/lab_pin.sym} 50 -120 0 1 {name=l4 lab=VNH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 -120 0 1 {name=MIN_P l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {80 um, twice the nMOS for equal drive} 300 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -120 0 1 {name=MIN_P l=0.45u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {240 um, twice the nMOS for equal drive} 300 -200 0 0 0.2 0.2 {}
 N 300 -120 340 -120 {lab=MUTE}
 C {devices/lab_pin.sym} 340 -120 0 1 {name=l5 lab=MUTE}
 N 260 -120 200 -120 {lab=VPH}
@@ -66,13 +66,13 @@ C {devices/lab_wire.sym} 900 -230 0 0 {name=l8 lab=NSH}
 N 900 -180 900 -150 {lab=NSH}
 N 900 -180 1160 -180 {lab=NSH}
 N 1160 -180 1160 -150 {lab=NSH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 -120 0 0 {name=MSH_N l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 -120 0 0 {name=MSH_N l=0.45u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copy of MIN_N, on while muted} 640 -200 0 0 0.2 0.2 {}
 N 860 -120 820 -120 {lab=MUTE}
 C {devices/lab_pin.sym} 820 -120 0 0 {name=l9 lab=MUTE}
 N 900 -120 950 -120 {lab=VNH}
 C {devices/lab_pin.sym} 950 -120 0 1 {name=l10 lab=VNH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -120 0 1 {name=MSH_P l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -120 0 1 {name=MSH_P l=0.45u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {copy of MIN_P, on while muted} 1200 -200 0 0 0.2 0.2 {}
 N 1200 -120 1240 -120 {lab=MUTE_B}
 C {devices/lab_pin.sym} 1240 -120 0 1 {name=l11 lab=MUTE_B}
@@ -100,13 +100,13 @@ C {devices/lab_wire.sym} 1800 -230 0 0 {name=l14 lab=NF}
 N 1800 -180 1800 -150 {lab=NF}
 N 1800 -180 2060 -180 {lab=NF}
 N 2060 -180 2060 -150 {lab=NF}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -120 0 0 {name=MF_N l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -120 0 0 {name=MF_N l=0.45u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copy of MIN_N, tied on} 1540 -200 0 0 0.2 0.2 {}
 N 1760 -120 1720 -120 {lab=VPH}
 C {devices/lab_pin.sym} 1720 -120 0 0 {name=l15 lab=VPH}
 N 1800 -120 1850 -120 {lab=VNH}
 C {devices/lab_pin.sym} 1850 -120 0 1 {name=l16 lab=VNH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 -120 0 1 {name=MF_P l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 -120 0 1 {name=MF_P l=0.45u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {copy of MIN_P, tied on} 2100 -200 0 0 0.2 0.2 {}
 N 2100 -120 2140 -120 {lab=VNH}
 C {devices/lab_pin.sym} 2140 -120 0 1 {name=l17 lab=VNH}
@@ -121,4 +121,5 @@ N 1930 -60 1930 0 {lab=SUM}
 N 130 0 1030 0 {lab=SUM}
 N 1030 0 1930 0 {lab=SUM}
 N 1930 0 2250 0 {lab=SUM}
-T {Switches W = 40/80 um, near 100 ohm at SUM = 0, a few mV across them at full current} 130 40 0 0 0.2 0.2 {}
+T {Switches W = 120/240 um: at 40/80 um the on-resistance moved 130 to 143 ohm
+with the signal at ss_cold, a second harmonic near -78 dB at 10 mW} 130 40 0 0 0.2 0.2 {}
