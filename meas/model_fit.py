@@ -32,7 +32,11 @@ def _checked(*arrays, least=20):
 # Gain network
 # ----------------------------------------------------------------------------
 def network(v_in, v_sum, v_out, rin=10e3):
-    """Rf at 0 V, the coefficient kv of R = R0 (1 + kv Vmean) and the DC current into SUM."""
+    """Rf at 0 V, the coefficient kv of R = R0 (1 + kv Vmean) and the DC current into SUM.
+
+    kv is set by the mute switches, whose on-resistance moves with the
+    signal current through them, not by the rppd arms.
+    """
     v_in, v_sum, v_out = _checked(v_in, v_sum, v_out)
     use = np.abs(v_out) > 0.05
     if np.count_nonzero(use) < 10:

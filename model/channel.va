@@ -26,7 +26,7 @@ module channel_model(in, out, agnd, vph, vnh, vpl, vnl, dvdd,
     // ------------------------------------------------------------------------
     parameter real rin        = 10e3;       // Rin at 0 V
     parameter real rf         = 10e3;       // Rf at 0 V
-    parameter real kv         = 6.4e-5;     // resistance change per volt of mean potential
+    parameter real kv         = 6.4e-5;     // arm resistance change per volt of mean potential
     parameter real ilsb       = 50e-9;      // DAC unit current
     parameter real vos        = 0;          // offset at SUM against AGND
     parameter real i_sum      = 0;          // DC current into SUM at code 32
@@ -111,7 +111,12 @@ module channel_model(in, out, agnd, vph, vnh, vpl, vnl, dvdd,
               +  8 * level(V(d3), vmid, vlogic) +  4 * level(V(d2), vmid, vlogic)
               +  2 * level(V(d1), vmid, vlogic) +      level(V(d0), vmid, vlogic);
 
-        // gain network, rppd with a first-order coefficient on mean potential
+        // gain network
+        // The mute switches at SUM carry the signal current, Rin's forwards and
+        // Rf's backwards, so their on-resistance moves in opposite directions in
+        // the two arms. Each arm is written with a first-order coefficient on its
+        // mean potential, which is the signal current times the arm's resistance;
+        // the rppd's own coefficient (about 3 ppm/V) is far below it.
         vin_in = V(in, agnd) * (1 - muted);
         r_in   = rin * (1 + kv * 0.5 * (vin_in + V(sum, agnd)));
         r_f    = rf * (1 + kv * 0.5 * (V(out, agnd) + V(sum, agnd)));
