@@ -319,7 +319,12 @@ A faulted channel that cannot deliver the tone
    printed the model's quiescent power (33 mW at tt). The bench now prints
    the fitted figures first, and a tone short of 10 mW leaves only the
    THD+N figures out, so that the agreement row has no value and fails.
-   At ff_hot the faulted loop's margin is beyond any gm2 of the model, so
-   the fit itself stops before the quiescent power is printed, and signoff
-   counts the row as an error under that fault. The fault stays a listed
-   miss until the bench prints the idle power ahead of the loop fit.
+   At ff_hot the faulted loop's margin was beyond any gm2 of the model, so
+   the fit itself stopped before the quiescent power was printed, and
+   signoff counted the row as an error under that fault. The bench now
+   prints the idle power from the idle transient before any loop or THD+N
+   run, and a failed fit or comparison leaves only the later figures out
+   while the bench exits normally. Under the fault the model's quiescent
+   power reads 2.6 to 57 mW over the three corners (``signoff run
+   signoff/hpdrv.toml --only faults``, 2026-12-23), so the fault is caught at
+   every corner.
