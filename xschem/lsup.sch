@@ -42,20 +42,20 @@ N 640 60 680 60 {lab=AB}
 C {devices/lab_wire.sym} 200 0 0 0 {name=l1 sig_type=std_logic lab=AB}
 
 T {Cross-coupled core} 400 -270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 -60 0 1 {name=MP1 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {L = 3 um, weak, so MN1
-wins on 1.08 V at
-VHV +10%} 370 -100 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=MN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {4 um, 1.08 V gate drive
-against MP1 at 3.3 V} 480 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -60 0 0 {name=MP2 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {L = 3 um, weak, so MN2
-wins on 1.08 V at
-VHV +10%} 780 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 60 0 0 {name=MN2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {4 um, 1.08 V gate drive
-against MP2 at 3.3 V} 780 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -60 0 1 {name=MP1 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.5/0.6 um, holds XB
+high with 51 to 76 uA} 370 -100 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=MN1 l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {12 um, 5x MP1 at ss, -40 C,
+VHV +10%, flips from
+0.85 V of input swing} 480 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -60 0 0 {name=MP2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.5/0.6 um, holds X
+high with 51 to 76 uA} 780 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 60 0 0 {name=MN2 l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {12 um, 5x MP2 at ss, -40 C,
+VHV +10%, flips from
+0.85 V of input swing} 780 40 0 0 0.2 0.2 {}
 N 420 -220 420 -90 {lab=VPH}
 N 420 -90 420 -60 {lab=VPH}
 N 420 60 420 90 {lab=VNH}
