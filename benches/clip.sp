@@ -10,14 +10,8 @@
 * by gmin stepping, without the transient fallback. The tone stopped with
 * "timestep too small" as OUT came back through -VSW after the negative clip
 * (0.49 ms at tt, 0.40 ms at ff_hot with the extracted core) under the
-* default solver, so the deck runs KLU with a capacitor on every node. With
-* 10 fF the tone still stopped in the first negative clip at the crossings
-* of high and low rails apart and of passives against transistors (X4, X5
-* and X6 of doc/crossings.rst), at the D5 level shifter that drives 32 DAC
-* units. With 100 fF, as in the trim bench, X4, X5 and X6 run through, but
-* the tone at X7 (slow and cold, high rails high) now stops at the same
-* level shifter, a miss listed in doc/crossings.rst.
-.option rshunt=1e12 cshunt=1e-13 klu
+* default solver, so the deck runs KLU.
+.option rshunt=1e12 klu
 
 .param dvdd      = {-vdd + vdig}
 .param tone_peak = 1.6

@@ -4,10 +4,6 @@
 
 .param vin = 0
 
-* A 10 fF capacitor is added on every node, because without it an odd sample
-* stalls at the clock edge (time step too small at the bias core).
-.option cshunt=1e-14
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

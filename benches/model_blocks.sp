@@ -6,8 +6,8 @@
 .include $ROOT/spice/amp.spice
 .include $ROOT/spice/channel.spice
 
-* same node shunts as the thd deck, whose operating point they let converge
-.option rshunt=1e12 cshunt=1e-13
+* same 1 Tohm node shunt as the thd deck, for a direct operating point
+.option rshunt=1e12
 
 .param dvdd = {-vdd + vdig}
 

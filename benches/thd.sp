@@ -9,11 +9,7 @@
 * Gmin and source stepping fail on the channel at 16 ohm, and the fallback
 * transient operating point leaves the trim reference in another state. A
 * 1 Tohm shunt on every node lets the operating point converge directly.
-* At 10 mW into 32 ohm the tone stopped with "timestep too small" at the D5
-* level shifter at two crossings (X4 and X7 of doc/crossings.rst). With
-* 100 fF on every node, as in the trim and clip benches, both ran through
-* and the THD+N at tt, ss_cold and ff_hot moved by less than 0.1 dB.
-.option rshunt=1e12 cshunt=1e-13
+.option rshunt=1e12
 
 .param power     = {pout}
 .param amplitude = {sqrt(2 * power * rload)}
