@@ -10,7 +10,9 @@
 * by gmin stepping, without the transient fallback. The tone stopped with
 * "timestep too small" as OUT came back through -VSW after the negative clip
 * (0.49 ms at tt, 0.40 ms at ff_hot with the extracted core) under the
-* default solver, so the deck runs KLU.
+* default solver, and at 0.44 ms at ss_cold under KLU with a 0.5 us step
+* limit, so it runs KLU with a 0.1 us limit. The 16 ohm ramp stopped at its
+* negative clip under KLU (0.56 ms at ss_cold) and runs the default solver.
 .option rshunt=1e12 klu
 
 .param dvdd      = {-vdd + vdig}
@@ -56,7 +58,7 @@ rsig    INS     IN   50
 * a little more, because the first point written may fall just after tstart.
 .control
 save v(in) v(out) i(vpl) i(vnl)
-tran 0.5u 1.06m 50u 0.5u
+tran 0.5u 1.06m 50u 0.1u
 wrdata clip_tone.txt v(in) v(out) i(vpl) i(vnl)
 
 * 16 ohm ramp, 0.5 ms a leg
@@ -65,6 +67,7 @@ alterparam ramp_peak = 0.9
 alterparam load = 16
 reset
 save v(in) v(out) i(vpl) i(vnl)
+option sparse
 tran 1u 2m 0 1u
 wrdata clip_ramp.txt v(in) v(out) i(vpl) i(vnl)
 .endc
