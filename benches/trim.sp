@@ -9,45 +9,41 @@
 * the search runs in one transient. Bench sample-and-hold elements stand for
 * the sequencer's flip-flops: each reads CMP in the 50 ns before its clock
 * edge, and the bit pins and CMPCLK move along 5 ns ramps from that edge.
-*   ENA at 6 us, DRIVE at 36 us, 24 us ahead of the first trial
-*   state 0          code 32, unmuted, raw offset read over 59.5 to 60 us
-*   t0 = 60 us       MUTE rises, trial of bit 5 (code 32)
-*   each bit         trial set at ts, CMPCLK high from ts + 7 us to ts + 8 us,
-*                    CMP read at ts + 8 us, where the bit is cleared on
-*                    CMP = 1 and the next trial starts (8 us a bit)
-*   t0 + 48 us       bit 0 decided, MUTE falls
-*   state 7          selected code, unmuted, 6 us
-*   states 8 to 10   codes 16, 48 and 32, unmuted, 6 us each
+*   ENA at 6 us, DRIVE at 16 us
+*   state 0          code 32, unmuted, raw offset read over 35.5 to 36 us
+*   t0 = 36 us       MUTE rises, trial of bit 5 (code 32)
+*   each bit         trial set at ts, CMPCLK high from ts + 2 us to ts + 2.5 us,
+*                    CMP read at ts + 2.5 us, where the bit is cleared on
+*                    CMP = 1 and the next trial starts (2.5 us a bit)
+*   t0 + 15 us       bit 0 decided, MUTE falls
+*   state 7          selected code, unmuted, 3 us
+*   states 8 to 10   codes 16, 48 and 32, unmuted, 3 us each
 * Each unmuted state is read as the mean of OUT over its last 0.5 us.
-* DRIVE comes 30 us after ENA, where the sequencer waits 72 us, to shorten
-* the run. The bias starts within 1 us, and the raw offset taken again at
-* the end must repeat, which shows that the amplifier had settled.
 
-* A 100 fF capacitor is added on every node, because without it the transient
-* stalls at enable or at a MUTE edge in about one sample of three (time step
-* too small at OUT or IN). With it, about one sample in 30 to 90 still stops
-* at IN 1.9 to 2.2 us after ENA, where stage 1's fold sinks come on and its
-* tail falls by 0.8 V/us. A stopped sample stops at the same instant with
-* a step limit of 0.3, 0.4 or 0.45 us and with ITL4=100. KLU, or rshunt, or
-* an ABSTOL of 100 pA let the stopped samples run through, but each stopped
-* other samples (KLU 1 of 30, KLU with rshunt 1 of 30, ABSTOL 11 of 30), so
-* the stop follows the solver's rounding along a sample's path. The command
-* bench (meas/bench_trim.py) runs a stopped transient again with KLU, and
-* then with KLU and rshunt.
-.option cshunt=1e-13
+* The sequencer waits 72 cycles for DRIVE and takes 8 cycles a bit. The
+* bench is shorter because the loop settles a trial step within 1 us, and
+* t0 waits for the DAC reference, whose gate nodes slew for about 27 us
+* after ENA at ss_cold. Most of a run's time points fall on the edges, not
+* on the settled stretches. The raw offset taken again at the end must
+* repeat within 0.05 mV, which shows that the amplifier and the DAC
+* reference had settled.
+
+* ngspice stops now and then with "timestep too small" at IN about 2 us
+* after ENA, where stage 1's fold sinks come on. meas/bench_trim.py runs a
+* stopped transient again with KLU, and then with KLU and rshunt.
 
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
 .param tramp  = 5u
 .param tena   = 6u
-.param tdrive = 36u
-.param t0     = 60u
-.param tbit   = 8u
-.param tclk   = 7u
+.param tdrive = 16u
+.param t0     = 36u
+.param tbit   = 2.5u
+.param tclk   = 2u
 .param tedge  = 5n
 .param tread  = 50n
-.param settle = 6u
+.param settle = 3u
 .param ts1 = {t0 + tbit}      ts2 = {t0 + 2 * tbit}  ts3 = {t0 + 3 * tbit}
 .param ts4 = {t0 + 4 * tbit}  ts5 = {t0 + 5 * tbit}  ts6 = {t0 + 6 * tbit}
 .param t7  = {ts6 + settle}   t8  = {t7 + settle}
