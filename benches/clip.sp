@@ -7,12 +7,13 @@
 .include $ROOT/spice/channel.spice
 
 * The 1 Tohm shunt lets both operating points (32 ohm and 16 ohm) converge
-* by gmin stepping, without the transient fallback. The tone stopped with
-* "timestep too small" as OUT came back through -VSW after the negative clip
-* (0.49 ms at tt, 0.40 ms at ff_hot with the extracted core) under the
-* default solver, and at 0.44 ms at ss_cold under KLU with a 0.5 us step
-* limit, so it runs KLU with a 0.1 us limit. The 16 ohm ramp stopped at its
-* negative clip under KLU (0.56 ms at ss_cold) and runs the default solver.
+* by gmin stepping, without the transient fallback. Both transients stop
+* now and then with "timestep too small" as OUT leaves a negative clip,
+* naming a node of the D5 level shifter although it is at rest. The tone
+* stopped at 0.42 ms at tt under KLU and under the default solver with a
+* 0.1 us step limit, and runs KLU with a 0.05 us limit. The 16 ohm ramp
+* stopped at 0.56 ms at ss_cold under KLU, and under the default solver
+* with a 0.1 us limit, so it runs the default solver with a 1 us limit.
 .option rshunt=1e12 klu
 
 .param dvdd      = {-vdd + vdig}
@@ -58,7 +59,7 @@ rsig    INS     IN   50
 * a little more, because the first point written may fall just after tstart.
 .control
 save v(in) v(out) i(vpl) i(vnl)
-tran 0.5u 1.06m 50u 0.1u
+tran 0.5u 1.06m 50u 0.05u
 wrdata clip_tone.txt v(in) v(out) i(vpl) i(vnl)
 
 * 16 ohm ramp, 0.5 ms a leg
