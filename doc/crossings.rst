@@ -22,17 +22,28 @@ again on the same day from 14:50 to 15:07 UTC, with its present deck, by two
 named after the crossing and the bench (for example
 ``build/run/cross2/x3-clip``), and its log is in ``build/run/cross2/logs``.
 
+The clip bench and the THD+N at 10 mW into 32 ohm were run again at X4 to
+X7 on 2026-12-23 from 03:17 to 03:27 UTC (``build/run/cross4``, for example
+``build/run/cross4/x5-clip``), one ngspice thread a run, with the output
+core extracted, after the level shifter (lsup) had been given 0.5/0.6 um
+pull-ups against 12 um pull-downs and every deck had lost the capacitance
+that it added on every node (``cshunt``). The runs that stopped there were repeated from 03:32 to
+04:25 UTC with a smaller step limit, as section 3 describes.
+
 The figures describe the present circuit. The handover bleeds are 4 uA. The
 rail guard in the driver acts through series switches, and its comparing
 pairs are an nMOS pair that compares OUT with VPL and a pMOS pair that
 compares OUT with VNL. The gates of the low output devices are held at idle
 replica levels until DRIVE rises. The output core (outstage and handover) was
 simulated from its extracted layout, which matched its schematic in LVS in
-every run. The other cells that a bench uses (bias, stage1, driver, vswitch,
+every run of 2026-12-22. The other cells that a bench uses (bias, stage1, driver, vswitch,
 fbnet, trimdac, comparator, lsup and lsdown) came from their schematic
-netlists. Neither the netlists nor the layouts changed while the runs were
-made. The loop deck of the first pass (its version of 07:11 UTC) was
-replaced before the second pass; the other benches did not change.
+netlists. Neither the netlists nor the layouts changed while the runs of
+one day were made. The loop deck of the first pass (its version of 07:11
+UTC) was replaced before the second pass; the other benches did not change.
+The runs of 2026-12-22 used the earlier lsup, whose pull-ups were 0.3/3 um.
+The clip figures at X1 to X3 come from a clip deck with 100 fF on every
+node, and the other figures of that day from decks without it.
 
 The crossings are listed in the following table. VHV and VLV are the
 magnitudes of the high and low rail pairs, DVDD is the sequencer rail above
@@ -143,31 +154,33 @@ these rows are given in the following table against the limit of each row.
      - 15.8, met
    * - X4
      - 0, met
-     - 0.149, met
+     - 2.01, met
      - 15.5, met
      - 15.5, met
    * - X5
-     - 0, met
-     - 0.242, met
+     - no figure, missed
+     - no figure, missed
      - 12.8, met
      - 12.8, met
    * - X6
      - 0, met
-     - 3, met
+     - 4.04, met
      - 17.8, met
      - 17.8, met
    * - X7
-     - no figure, missed
-     - no figure, missed
+     - 0, met
+     - 1.99, met
      - 10.9, met
      - 10.9, met
 
-The clip figures come from a second pass on 2026-12-22 from 15:18 to
-15:23 UTC (``build/run/cross3/clip2``), after the clip deck's capacitor on
-every node went from 10 fF to 100 fF; in the first pass X4, X5 and X6 gave
-no figure and X7 gave no reverse current and 0.88 mV of fold-back. No
+The clip figures at X1 to X3 come from a second pass on 2026-12-22 from
+15:18 to 15:23 UTC (``build/run/cross3/clip2``), with 100 fF on every node.
+The figures at X4 to X7 come from the runs of 2026-12-23 without it, in
+which X4 gave 2.01 mV of fold-back (0.149 mV with 100 fF) and X6 gave
+4.04 mV (3.00 mV). The X7 figures come from the clip deck with a smaller
+step limit on its 16 ohm ramp, and X5 gave no figure (section 3). No
 reverse current flowed at any crossing that gave a clip figure, and the
-largest fold-back was 3.00 mV at X6. The enable figure changes by less than
+largest fold-back was 4.04 mV at X6. The enable figure changes by less than
 0.03 mV between the two signs of the offset, and the largest one (19.2 mV at
 X2) leaves 5.8 mV to the limit.
 
@@ -916,7 +929,7 @@ is not judged.
      - 0.0039
    * - X4
      - 0.0473, met
-     - -95.5, met
+     - -95.55, met
      - -86.8, met
      - 0.0039
    * - X5
@@ -935,11 +948,15 @@ is not judged.
      - -87.6, met
      - 0.0039
 
-The 10 mW figures at X4 and X7 come from a second run on 2026-12-22 at
-15:23 UTC (``build/run/cross3/thd``), after the THD deck gained 100 fF on
-every node; the first pass stopped there. The same run gave -89.8 dB at X4
-and -90.6 dB at X7 for 1 mW into 32 ohm (at most -70 dB), and at the three
-corners of CI THD+N within 0.1 dB of the CI run's figures.
+The 10 mW figures at X4 to X7 come from the runs of 2026-12-23, with the
+output core extracted and no capacitance added on any node. X5 and X6 gave
+-75.3 dB and -94.7 dB with the THD deck as committed, the same as with
+100 fF on every node. X4 and X7 stopped with that deck, and their figures
+(-95.55 dB and -94.34 dB, with 100 fF -95.5 dB and -94.3 dB) come from the
+same deck with a 0.1 us step limit (``build/run/cross4/x4-thd-fine`` and
+``x7-thd-fine``, 03:57 to 04:05 UTC). The 1 mW into 32 ohm figures of
+2026-12-22 (-89.8 dB at X4 and -90.6 dB at X7, at most -70 dB) were not run
+again.
 
 The THD+N at 10 mW into 32 ohm misses the stretch target of -80 dB at X5
 (-75.3 dB), a row that gates nothing. X1 meets it by 0.04 dB (-80.04 dB).
@@ -950,25 +967,41 @@ The THD+N at 10 mW into 32 ohm misses the stretch target of -80 dB at X5
 Every miss at the crossings is a run that gave no figure. No figure that
 was obtained lies outside its limit.
 
-In the first pass the clip bench gave no figure at X4, X5 and X6: ngspice
-stopped the 32 ohm tone with "timestep too small" in the first negative
-half-wave of OUT (at 0.40 ms with OUT at -1.30 V at X4, 0.17 ms and -1.06 V
-at X5, 0.20 ms and -1.26 V at X6), at C5, the output of the level shifter of
-trim bit D5, or at a node inside it, although D5 is static in this bench.
-With 100 fF in place of 10 fF on every node these three ran through, but X7
-now stops at 0.74 ms at the same level shifter (node XB), so
-``clip_reverse_current`` and ``clip_foldback`` are missed at X7. The THD
-bench at 10 mW into 32 ohm stopped in the same way at X4 (1.60 ms) and X7
-(0.60 ms) in the first pass, again at nodes of the D5 level shifter, and
-ran through with 100 fF on every node. The D5 level shifter holds
-X high through its 0.3/3 um pull-up alone, the weakest node on the path
-from the DAC's 32 units of bit 5; why it stops the solver only there was
-not found.
+Without capacitance added on the nodes, ngspice still stops some runs with
+"timestep too small" as OUT leaves a negative clip or passes through the
+handover, and it names a node of a level shifter that is at rest: AB, XB
+or C5B of the level shifter of trim bit D5, which is static in these
+benches. The stronger pull-ups of lsup did not remove these stops. The THD
+tone at 10 mW stopped at X4 (1.60 ms) and X7 (0.60 ms), at the same instants
+as in the first pass with the earlier lsup. At X7, KLU stopped at the same
+instant, while a 0.1 us step limit, or ideal sources in place of the D5
+level shifter, let the tone run through. The THD deck keeps its 0.5 us
+limit, with which tt and ss_cold ran through, and the X4 and X7 figures
+come from a copy with the smaller limit.
+
+The crossing runs of the clip bench used its deck of commit 9b0dfd5, which
+ran the 32 ohm tone under KLU with a 0.1 us step limit and the 16 ohm ramp
+under the default solver with a 1 us limit. With that deck the tone stopped
+at X5 (0.44 ms) and the ramp at X7 (0.74 ms), so ``clip_reverse_current``
+and ``clip_foldback`` have no figure there. With the tone under the default
+solver as well (``build/run/cross5/x5-clip``, 03:32 to 03:36 UTC) X5 ran
+through and gave no reverse current and 1.45 mV of fold-back, but that
+setting, like the deck of commit 9b0dfd5, stopped the tone at tt (0.42 ms).
+The clip deck now runs the tone with a 0.05 us limit. It ran through at
+tt, ss_cold and ff_hot on 2026-12-23 between 04:08 and 04:22 UTC, with no
+reverse current and 2.01, 2.55 and 5.01 mV of fold-back, and it was not
+run again at the crossings. The deck of commit 9b0dfd5 with a 0.1 us limit
+on the ramp as well (``build/run/cross4/x7-clip-fine``, 04:17 to 04:25 UTC)
+ran through at X7 and gave no reverse current and 1.99 mV of fold-back, the
+figures of section 2. Which setting passes a given run follows the
+solver's rounding rather than the circuit, and why the level shifter of
+bit D5 is named was not found.
 
 In the first pass the loop bench gave no margin at nine hold points at X3,
 X4 and X5 and was not run at X7; the second pass with the present loop deck,
 in the previous section, gave a margin at every hold point of every
-crossing. The THD+N at 1 mW into 32 ohm was run at X4 and X7 only. The system, trim
+crossing. The THD+N at 1 mW into 32 ohm was run at X4 and X7 only, on
+2026-12-22. The system, trim
 and noise benches were not run at any crossing because they are too long for
 this pass, so calibration time, gain, quiescent power, mute isolation, output
 noise and the offset after trim were not checked at the crossings. The
