@@ -1,4 +1,4 @@
-* clip : low-rail reverse current and fold-back at clipping
+* clip : low-rail reverse current, fold-back and recovery at clipping
 * ============================================================================
 * clip.sp : overdrive of the channel, 32 ohm tone and 16 ohm ramp
 * ============================================================================
@@ -9,15 +9,11 @@
 * The 1 Tohm shunt lets both operating points (32 ohm and 16 ohm) converge
 * by gmin stepping, without the transient fallback. The tone stopped with
 * "timestep too small" as OUT came back through -VSW after the negative clip
-* (0.49 ms at tt, 0.40 ms at ff_hot with the extracted core) under the
-* default solver, so the deck runs KLU with a capacitor on every node. With
-* 10 fF the tone still stopped in the first negative clip at the crossings
-* of high and low rails apart and of passives against transistors (X4, X5
-* and X6 of doc/crossings.rst), at the D5 level shifter that drives 32 DAC
-* units. With 100 fF, as in the trim bench, X4, X5 and X6 run through, but
-* the tone at X7 (slow and cold, high rails high) now stops at the same
-* level shifter, a miss listed in doc/crossings.rst.
-.option rshunt=1e12 cshunt=1e-13 klu
+* under the default solver, so the deck runs KLU.
+*
+* Both runs keep the time step at 50 ns or less, so that a ringing of a few
+* MHz after a clip is resolved.
+.option rshunt=1e12 klu
 
 .param dvdd      = {-vdd + vdig}
 .param tone_peak = 1.6
@@ -62,16 +58,16 @@ rsig    INS     IN   50
 * a little more, because the first point written may fall just after tstart.
 .control
 save v(in) v(out) i(vpl) i(vnl)
-tran 0.5u 1.06m 50u 0.5u
+tran 0.5u 1.06m 50u 50n
 wrdata clip_tone.txt v(in) v(out) i(vpl) i(vnl)
 
 * 16 ohm ramp, 0.5 ms a leg
 alterparam tone_peak = 0
-alterparam ramp_peak = 0.9
+alterparam ramp_peak = 1.3
 alterparam load = 16
 reset
 save v(in) v(out) i(vpl) i(vnl)
-tran 1u 2m 0 1u
+tran 1u 2m 0 50n
 wrdata clip_ramp.txt v(in) v(out) i(vpl) i(vnl)
 .endc
 .end

@@ -1,6 +1,6 @@
-* loop gain at a DC hold point, two-injection probe at OUT
+* loop gain at a DC hold point, probes at OUT and in the loop through CM1
 * ============================================================================
-* loop.sp : loop gain, pair current and closed-loop step
+* loop.sp : loop gains, pair current and closed-loop step
 * ============================================================================
 * The probe must sit between the amplifier output and Rf, which both lie
 * inside channel, so the deck builds the channel's analog path itself (bias,
@@ -12,8 +12,16 @@
 * half-plane, so the loop gain starts in antiphase. The post script then
 * prints the pole's frequency, checks that the phase turns counterclockwise
 * through it (the one encirclement that a single open-loop RHP pole needs)
-* and reads the margin at the crossover above it. The closed-loop step at
-* the end cross-checks the margin.
+* and reads the margin at the crossover above it.
+*
+* The probe at OUT breaks only the path through Rf. The loop that closes
+* through CM1 around stage 2 and the output devices stays closed there, and
+* with 1 nF on OUT it rang at 5 MHz while the probe at OUT read 71 deg. The
+* second probe (vcm1 and icm1 inside amp) breaks that loop.
+*
+* With fullscale = +1 or -1 a DC sweep of IN first finds where OUT clips,
+* and the hold point is set to 90 % of that level, so the high stage carries
+* about 90 % of the corner's clip current into the load.
 
 .include $ROOT/spice/amp.spice
 .include $ROOT/spice/channel.spice
@@ -33,6 +41,7 @@
 .option rshunt=1e12
 
 .param switchpoint = 0
+.param fullscale   = 0
 .param vstep       = 5m
 
 * ----------------------------------------------------------------------------
@@ -62,6 +71,9 @@ xw_sum  SUM SUM_A VNH  wireload r=10 c=0.1p
 * comparator stays off, its bias output goes straight to VPH
 vcmp    IB_CMP  VPH  0
 
+* the control block reads the full-scale polarity from this source
+vfull   FULL    0    {fullscale}
+
 * ----------------------------------------------------------------------------
 * Hold point, load and probe
 * ----------------------------------------------------------------------------
@@ -86,10 +98,31 @@ vprobe  FB      OUT  dc 0 ac 1
 iinj    0       OUT  dc 0 ac 0
 
 .control
+* ----------------------------------------------------------------------------
+* Full-current hold point
+* ----------------------------------------------------------------------------
 op
+let full = v(full)
+if abs(full) > 0.5
+  set polarity = $&full
+  let sweep_stop = -1.8 * full
+  let sweep_step = -0.005 * full
+  dc vsig 0 $&sweep_stop $&sweep_step
+  wrdata loop_sweep.txt v(in) v(out)
+  let clip   = vecmax(v(out) * $polarity)
+  let target = 0.9 * clip * $polarity
+  echo "clip at $&clip V, hold at $&target V"
+  alterparam vhold = $&target
+  reset
+  op
+end
+
 wrdata loop_dc.txt v(out) i(vpl) i(vnl) i(vload) i(vprobe)
 echo "hold point: OUT at $&v(out) V"
 
+* ----------------------------------------------------------------------------
+* Loop through Rf, probe at OUT
+* ----------------------------------------------------------------------------
 * voltage injection, from far below the dominant pole where a sound loop is
 * still in phase
 ac dec 40 1e-3 1e9
@@ -106,8 +139,29 @@ ac dec 40 1e-3 1e9
 let probe_re = -real(i(vprobe))
 let probe_im = -imag(i(vprobe))
 wrdata loop_current.txt probe_re probe_im
+alter @iinj[acmag] = 0
 
-* closed-loop step
+* ----------------------------------------------------------------------------
+* Loop through CM1, probe inside amp
+* ----------------------------------------------------------------------------
+alter @v.xamp.vcm1[acmag] = 1
+ac dec 40 1e2 1e9
+let out_re = real(v(out_a))
+let out_im = imag(v(out_a))
+let fb_re  = real(v(xamp.cm1t))
+let fb_im  = imag(v(xamp.cm1t))
+wrdata loop_inner_voltage.txt out_re out_im fb_re fb_im
+
+alter @v.xamp.vcm1[acmag] = 0
+alter @i.xamp.icm1[acmag] = 1
+ac dec 40 1e2 1e9
+let probe_re = -real(i(v.xamp.vcm1))
+let probe_im = -imag(i(v.xamp.vcm1))
+wrdata loop_inner_current.txt probe_re probe_im
+
+* ----------------------------------------------------------------------------
+* Closed-loop step
+* ----------------------------------------------------------------------------
 tran 2n 8u 0 2n
 wrdata loop_step.txt v(out)
 .endc

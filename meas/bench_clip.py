@@ -1,10 +1,10 @@
 # ============================================================================
-# bench_clip.py : reverse rail current and fold-back of the clip bench
+# bench_clip.py : reverse current, fold-back and recovery of the clip bench
 # ============================================================================
 
 import numpy as np
 
-from meas.clip import foldback, reverse_current, tracking_swing
+from meas.clip import clipped_peaks, foldback, recovery, reverse_current, ringing, tracking_swing
 from meas.report import MeasureError, emit, run, run_dir
 from meas.wave import read_vectors, strictly_increasing
 
@@ -13,7 +13,7 @@ from meas.wave import read_vectors, strictly_increasing
 # ----------------------------------------------------------------------------
 TONE_PEAK  = 1.6
 TONE_SPAN  = 1e-3
-RAMP_PEAK  = 0.9
+RAMP_PEAK  = 1.3
 RAMP_SPAN  = 2e-3
 SOURCE     = 50.0
 RIN        = 10e3
@@ -55,6 +55,21 @@ def main():
 
     emit("reverse_ma", max(reverse.values()) * 1e3)
     emit("foldback_mv", max(fold.values()) * 1e3)
+
+    # recovery and ringing after every clip of both runs
+    recoveries = []
+    ringings = []
+    for label, (t, v_in, v_out, _, _) in (("tone", tone), ("ramp", ramp)):
+        for peak, level in clipped_peaks(v_in, v_out):
+            start, recovered, end = recovery(t, v_in, v_out, peak, level)
+            ring = ringing(t, v_in, v_out, recovered, end)
+            recoveries.append(recovered - start)
+            ringings.append(ring)
+            print(f"{label}: clip at {level:.4g} V near {t[peak] * 1e6:.4g} us, IN back inside at "
+                  f"{start * 1e6:.4g} us, recovered after {(recovered - start) * 1e6:.3g} us, "
+                  f"ringing {ring * 1e3:.3g} mV")
+    emit("recovery_us", max(recoveries) * 1e6)
+    emit("ringing_mv", max(ringings) * 1e3)
 
     # OUT from its level at IN = 0, so the untrimmed offset at code 32 does
     # not count against 1% of a small IN

@@ -121,3 +121,88 @@ def tracking_swing(v_in, v_out, band=0.01, floor=0.1, dip=DIP):
         if not found:
             raise MeasureError(f"IN never reaches {'+' if polarity > 0 else '-'}{floor:g} V")
     return min(min(found) for found in swings.values())
+
+
+# ----------------------------------------------------------------------------
+# Recovery and ringing after a clip
+# ----------------------------------------------------------------------------
+def clipped_peaks(v_in, v_out, depth=0.05):
+    """Index of |IN|'s peak and the clip level |OUT| of each clipped half-wave.
+
+    A half-wave counts as clipped when, at its peak, |OUT| stays below |IN|
+    by more than `depth` times |IN|. Both polarities must clip, or there is
+    no recovery to measure.
+    """
+    v_in = np.asarray(v_in, dtype=float)
+    v_out = np.asarray(v_out, dtype=float)
+    if v_in.size < 2 or v_in.shape != v_out.shape:
+        raise MeasureError("IN and OUT are too short or of unequal length")
+
+    peaks = []
+    for start, stop in half_waves(v_in):
+        peak = start + int(np.argmax(np.abs(v_in[start:stop])))
+        if abs(v_out[peak]) < (1 - depth) * abs(v_in[peak]):
+            level = float(np.max(np.abs(v_out[start:stop])))
+            peaks.append((peak, level, float(np.sign(v_in[peak]))))
+    for polarity in (1.0, -1.0):
+        if not any(sign == polarity for _, _, sign in peaks):
+            raise MeasureError(f"OUT never clipped while IN was {'positive' if polarity > 0 else 'negative'}")
+    return [(peak, level) for peak, level, _ in peaks]
+
+
+def recovery(t, v_in, v_out, peak, level, band=0.01, floor=0.1):
+    """Recovery after a clip: (start, recovered, end) times in s.
+
+    The start is where |IN| falls back below the clip level after the peak,
+    and the end where it falls below half of it. OUT has recovered once
+    |OUT + IN| stays within `band` of |IN| up to the end. OUT is taken from
+    its level at IN = 0 (the untrimmed offset), and below |IN| = `floor`
+    every point counts as inside the band.
+    """
+    t = np.asarray(t, dtype=float)
+    v_in = np.asarray(v_in, dtype=float)
+    v_out = np.asarray(v_out, dtype=float)
+    magnitude = np.abs(v_in)
+
+    after = np.arange(peak, len(t))
+    inside = after[magnitude[after] <= level]
+    if len(inside) == 0:
+        raise MeasureError(f"IN never falls back below the {level:.3g} V clip level")
+    first = int(inside[0])
+    below_half = after[magnitude[after] <= level / 2]
+    if len(below_half) == 0:
+        raise MeasureError("the run ends before IN falls to half the clip level")
+    last = int(below_half[0])
+
+    near_zero = magnitude < 0.05
+    if not np.any(near_zero):
+        raise MeasureError("IN never passes zero, so the output offset is unknown")
+    offset = float(np.median(v_out[near_zero] + v_in[near_zero]))
+    error = np.abs(v_out + v_in - offset)
+    allowed = np.maximum(band * magnitude, band * floor)
+
+    window = np.arange(first, last + 1)
+    outside = window[error[window] > allowed[window]]
+    if len(outside) and outside[-1] == last:
+        raise MeasureError(f"OUT is still {error[last] * 1e3:.3g} mV from -IN when IN reaches half the clip level")
+    recovered = first if len(outside) == 0 else int(outside[-1]) + 1
+    return float(t[first]), float(t[recovered]), float(t[last])
+
+
+def ringing(t, v_in, v_out, start, stop, smooth=2e-6, step=10e-9):
+    """Largest deviation (V) of OUT + IN from its moving mean between two times.
+
+    The record is resampled on a uniform `step` and the trend is the mean over
+    `smooth`, which passes the tone and the recovery but not a ringing of
+    1 MHz or more. Half a window at each end is left out.
+    """
+    t = np.asarray(t, dtype=float)
+    total = np.asarray(v_out, dtype=float) + np.asarray(v_in, dtype=float)
+    if stop - start < 2 * smooth:
+        raise MeasureError(f"{(stop - start) * 1e6:.3g} us after recovery is too short to judge ringing")
+    grid = np.arange(start, stop, step)
+    sampled = np.interp(grid, t, total)
+    width = int(round(smooth / step))
+    trend = np.convolve(sampled, np.ones(width) / width, mode="valid")
+    centre = sampled[width // 2:width // 2 + len(trend)]
+    return float(np.max(np.abs(centre - trend)))

@@ -145,26 +145,115 @@ def second_order_overshoot(margin):
     return float(np.exp(-np.pi * damping / np.sqrt(1 - damping**2)))
 
 
-def step_overshoot(t, v, t_step, settle):
-    """Overshoot (fraction) and size (V) of a step response.
+def inner_margin(f, loop_gain):
+    """Phase margin (deg) and frequency of the last unity crossing of a loop gain.
 
-    The level before the step is the mean of the half step-time before it, the
-    final level the mean of the last `settle` seconds.
+    A loop that closes through a Miller capacitor has no gain at DC, rises
+    through one and falls through one again, so the margin is read where the
+    gain falls through one for the last time. The phase there is counted
+    from the decade below that crossing, where the loop integrates once or
+    twice: its turns of 360 deg are chosen so that this decade lies between
+    -315 and +45 deg. A crossing below -180 deg gives a negative margin.
+    """
+    f = np.asarray(f, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if f.shape != loop_gain.shape:
+        raise MeasureError("frequency and loop gain differ in length")
+    strictly_increasing(f, "frequency")
+
+    magnitude = np.abs(loop_gain)
+    falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(falling) == 0:
+        raise MeasureError("the inner loop gain never falls through one")
+    k = falling[-1] + 1
+    if np.any(magnitude[k:] >= 1):
+        raise MeasureError("the inner loop gain rises through one again at the top of the sweep")
+
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    crossing, phase_at = unity_crossing(f[k - 1:], magnitude[k - 1:], phase[k - 1:])
+    below = (f >= crossing / 10) & (f <= crossing)
+    if np.count_nonzero(below) < 3:
+        raise MeasureError("fewer than three points in the decade below the inner crossing")
+    reference = np.median(phase[below])
+    turns = np.ceil((reference - 45) / 360)
+    return 180.0 + phase_at - 360 * turns, crossing
+
+
+def step_ringing(t, v, t_step, size, floor=0.01, judged=0.05):
+    """Overshoot (fraction) and ringing decay of a step response of known size.
+
+    The level before the step is the mean of the half step-time before it,
+    and the deviation is counted from that level plus `size`. The deviation
+    is split into lobes of one sign, each ending where it crosses back
+    through `floor` times the step, and each lobe gives its largest
+    deviation. The ringing decay is the largest ratio of a lobe's peak to the
+    peak before it, over lobes whose predecessor reaches `judged` times the
+    step; a ringing that grows gives a ratio above one, a step without
+    ringing 0.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape:
         raise MeasureError("time and voltage differ in length")
     strictly_increasing(t, "time")
+    if size == 0:
+        raise MeasureError("the step has no size")
     before = (t >= t_step / 2) & (t < t_step)
-    final = t >= t[-1] - settle
     after = t > t_step
-    if not np.any(before) or not np.any(final) or np.any(final & ~after):
+    if not np.any(before) or np.count_nonzero(after) < 10:
         raise MeasureError("the run does not cover the level before and after the step")
 
     start = v[before].mean()
-    size = v[final].mean() - start
-    if size == 0:
-        raise MeasureError("the output does not move at the step")
-    peak = np.max((v[after] - start) / size)
-    return float(max(peak - 1, 0.0)), float(size)
+    error = (v[after] - start) / size - 1
+    overshoot = float(max(np.max(error), 0.0))
+
+    # lobes with hysteresis: a lobe starts once the error leaves the floor
+    peaks = []
+    sign = 0
+    for value in error:
+        if sign == 0 and value > -floor:
+            if value > floor:
+                sign = 1
+                peaks.append(value)
+            continue
+        if sign == 0:
+            continue
+        if value * sign > floor:
+            if len(peaks) == 0 or np.sign(peaks[-1]) != sign:
+                peaks.append(value)
+            elif abs(value) > abs(peaks[-1]):
+                peaks[-1] = value
+        elif value * sign < -floor:
+            sign = -sign
+            peaks.append(value)
+
+    ratio = 0.0
+    for first, second in zip(peaks[:-1], peaks[1:]):
+        if abs(first) >= judged:
+            ratio = max(ratio, abs(second) / abs(first))
+    return overshoot, float(ratio), [float(abs(peak)) for peak in peaks]
+
+
+def clip_hold(v_in, v_out, polarity, share=0.9, flat=0.1):
+    """Clip level (V, signed) of a DC sweep of IN and the hold level at `share` of it.
+
+    The sweep must end clipped: over its last tenth OUT may move by no more
+    than `flat` times the change of IN, or the clip was never reached.
+    """
+    v_in = np.asarray(v_in, dtype=float)
+    v_out = np.asarray(v_out, dtype=float)
+    if v_in.size < 20 or v_in.shape != v_out.shape:
+        raise MeasureError("the DC sweep is too short or its columns differ in length")
+    if polarity not in (1, -1):
+        raise MeasureError(f"polarity must be +1 or -1, not {polarity}")
+    if np.max(np.abs(v_out)) < 0.1 or np.sign(v_out[np.argmax(np.abs(v_out))]) != polarity:
+        raise MeasureError("the DC sweep drives OUT the wrong way")
+
+    tail = slice(int(0.9 * v_in.size), None)
+    moved_in = abs(v_in[tail][-1] - v_in[tail][0])
+    moved_out = abs(v_out[tail][-1] - v_out[tail][0])
+    if moved_in == 0 or moved_out > flat * moved_in:
+        raise MeasureError(f"OUT still follows IN at the end of the sweep ({moved_out * 1e3:.3g} mV "
+                           f"for {moved_in * 1e3:.3g} mV), so it never clipped")
+    clip = polarity * float(np.max(polarity * v_out))
+    return clip, share * clip

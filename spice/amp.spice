@@ -25,9 +25,15 @@ xvswitch  VSWP VSWN VPL VNL AGND VNH VPH ENA ENA_B         vswitch
 * ----------------------------------------------------------------------------
 * Outer Miller capacitor
 * ----------------------------------------------------------------------------
-* 23.8 pF instead of 20 pF: 20 pF left 58 deg into 16 ohm at typical, too
-* close to the 55 deg limit for the fast and hot corner.
-xcm1      OUT V1 cap_cmim w=126e-6 l=126e-6 m=1
+* 32 pF: 20 pF left 58 deg into 16 ohm at typical. The 6 pF inner Miller
+* capacitors that keep the loop through CM1 stable into 1 nF lower the second
+* pole, and 32 pF holds the 16 ohm margin near 60 deg again.
+xcm1      CM1T V1 cap_cmim w=146e-6 l=146e-6 m=1
+
+* Probe of the loop that closes through CM1 around stage 2 and the output
+* devices. It stays at 0 V and 0 A except in the loop bench, which drives it.
+vcm1      CM1T OUT 0
+icm1      0    OUT 0
 
 * ----------------------------------------------------------------------------
 * Wire estimates

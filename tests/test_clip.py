@@ -153,3 +153,49 @@ def test_missing_polarity_refused():
     v_in = np.abs(ramp())
     with pytest.raises(MeasureError):
         tracking_swing(v_in, -v_in)
+
+
+# ----------------------------------------------------------------------------
+# Recovery and ringing after a clip
+# ----------------------------------------------------------------------------
+from meas.clip import clipped_peaks, recovery, ringing
+
+TF = np.linspace(0, 1e-3, 100001)
+TONEF = 1.6 * np.sin(2 * np.pi * 1e3 * TF)
+
+
+def test_clipped_peaks_levels():
+    v_out = -np.sign(TONEF) * np.minimum(np.abs(TONEF), np.where(TONEF > 0, 1.1, 0.9))
+    found = clipped_peaks(TONEF, v_out)
+    assert [level for _, level in found] == pytest.approx([1.1, 0.9])
+
+
+def test_clipped_peaks_need_both_polarities():
+    v_out = -np.sign(TONEF) * np.minimum(np.abs(TONEF), np.where(TONEF > 0, 1.1, 2.0))
+    with pytest.raises(MeasureError, match="negative"):
+        clipped_peaks(TONEF, v_out)
+
+
+def test_recovery_known():
+    v_out = -np.sign(TONEF) * np.minimum(np.abs(TONEF), 1.1)
+    peak, level = clipped_peaks(TONEF, v_out)[0]
+    start = peak + int(np.argmax(np.abs(TONEF[peak:]) <= level))
+    late = np.arange(len(TF)) >= start
+    # 30 mV short of -IN, decaying with 4 us
+    v_out[late] -= 0.03 * np.exp(-(TF[late] - TF[start]) / 4e-6)
+    first, recovered, end = recovery(TF, TONEF, v_out, peak, level)
+    assert first == pytest.approx(TF[start])
+    assert (recovered - first) * 1e6 == pytest.approx(4 * np.log(30 / 11), abs=0.2)
+    assert end == pytest.approx(0.5e-3 - np.arcsin(0.55 / 1.6) / (2 * np.pi * 1e3), abs=1e-7)
+
+
+@pytest.mark.parametrize("amplitude", [1e-3, 6e-3])
+def test_ringing_known(amplitude):
+    wave = TONEF + amplitude * np.sin(2 * np.pi * 2.6e6 * TF) * (TF > 0.3e-3) * (TF < 0.32e-3)
+    # the 2 us mean holds 5.2 periods, so it keeps a few percent of the ringing
+    assert ringing(TF, -TONEF, wave, 0.29e-3, 0.36e-3) == pytest.approx(amplitude, rel=0.1)
+
+
+def test_ringing_window_too_short():
+    with pytest.raises(MeasureError):
+        ringing(TF, -TONEF, TONEF, 0.3e-3, 0.3e-3 + 3e-6)

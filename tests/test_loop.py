@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from meas.loop import (dominant_pole, margin_with_pole, phase_margin, second_order_overshoot,
-                       step_overshoot, tian)
+from meas.loop import (clip_hold, dominant_pole, inner_margin, margin_with_pole, phase_margin,
+                       second_order_overshoot, step_ringing, tian)
 from meas.report import MeasureError
 
 F = np.logspace(0, 9, 2000)
@@ -140,15 +140,123 @@ def second_order_step(t, t_step, size, damping, f_natural):
 
 
 @pytest.mark.parametrize("size", [5e-3, -5e-3])
-def test_step_overshoot_either_way(size):
+def test_step_ringing_either_way(size):
     t = np.linspace(0, 8e-6, 8001)
-    v = second_order_step(t, 1e-6, size, 0.5, 1e6)
-    overshoot, found = step_overshoot(t, v, 1e-6, 1e-6)
-    assert overshoot == pytest.approx(np.exp(-np.pi * 0.5 / np.sqrt(0.75)), abs=0.003)
-    assert found == pytest.approx(size, rel=1e-3)
+    v = second_order_step(t, 1e-6, size, 0.3, 2e6)
+    overshoot, ratio, peaks = step_ringing(t, v, 1e-6, size)
+    # each peak is exp(-pi zeta / sqrt(1 - zeta^2)) of the one before
+    decay = np.exp(-np.pi * 0.3 / np.sqrt(1 - 0.3**2))
+    assert overshoot == pytest.approx(decay, abs=0.003)
+    assert ratio == pytest.approx(decay, abs=0.01)
+    assert peaks[1] / peaks[0] == pytest.approx(decay, abs=0.01)
+
+
+def test_ringing_orders_two_dampings():
+    t = np.linspace(0, 8e-6, 8001)
+    light = step_ringing(t, second_order_step(t, 1e-6, 5e-3, 0.1, 2e6), 1e-6, 5e-3)[1]
+    heavy = step_ringing(t, second_order_step(t, 1e-6, 5e-3, 0.4, 2e6), 1e-6, 5e-3)[1]
+    assert light > 0.7 > 0.3 > heavy
+
+
+def test_step_without_ringing():
+    t = np.linspace(0, 8e-6, 8001)
+    v = 0.4 + 5e-3 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / 0.2e-6))
+    overshoot, ratio, peaks = step_ringing(t, v, 1e-6, 5e-3)
+    assert overshoot < 1e-9
+    assert ratio == 0
+    assert peaks == []
+
+
+def test_growing_ringing_exceeds_one():
+    # a ringing that grows from 0.8 to 2.3 mV over 6 us, as into 500 pF
+    t = np.linspace(0, 8e-6, 16001)
+    x = np.clip(t - 1e-6, 0, None)
+    v = 0.4 + 5e-3 * (t > 1e-6) + 0.8e-3 * np.exp(x / 5.7e-6) * np.sin(2 * np.pi * 5e6 * x)
+    overshoot, ratio, _ = step_ringing(t, v, 1e-6, 5e-3)
+    assert ratio > 1
 
 
 def test_step_outside_run_refused():
     t = np.linspace(0, 8e-6, 801)
     with pytest.raises(MeasureError):
-        step_overshoot(t, second_order_step(t, 1e-6, 5e-3, 0.5, 1e6), 7.5e-6, 1e-6)
+        step_ringing(t, second_order_step(t, 1e-6, 5e-3, 0.5, 1e6), 7.99e-6, 5e-3)
+
+
+# ----------------------------------------------------------------------------
+# Loop through the outer Miller capacitor
+# ----------------------------------------------------------------------------
+def miller_loop(f, gain, zero, pole, parasitic=80e6):
+    # two integrators in the band, a lead from zero to pole and two
+    # parasitic poles
+    s = 2j * np.pi * f
+    w = 2 * np.pi
+    return (gain / (1 + s / (w * 1e3))**2 * (1 + s / (w * zero)) / (1 + s / (w * pole))
+            / (1 + s / (w * parasitic)) / (1 + s / (w * 200e6)))
+
+
+def exact_inner(gain, zero, pole, parasitic=80e6):
+    crossing = brentq(lambda f: abs(miller_loop(f, gain, zero, pole, parasitic)) - 1, 1e5, 1e9)
+    lag = np.degrees(-2 * np.arctan(crossing / 1e3) + np.arctan(crossing / zero) - np.arctan(crossing / pole)
+                     - np.arctan(crossing / parasitic) - np.arctan(crossing / 200e6))
+    return 180 + lag, crossing
+
+
+FIN = np.logspace(2, 9, 1401)
+
+
+@pytest.mark.parametrize("zero, pole", [(2e6, 20e6), (20e6, 200e6)])
+def test_inner_margin_known(zero, pole):
+    margin, crossing = inner_margin(FIN, miller_loop(FIN, 1e7, zero, pole))
+    expected, expected_crossing = exact_inner(1e7, zero, pole)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+
+
+def test_inner_margin_negative_when_lag_passes_180():
+    # the lead starts above the crossing, so a parasitic pole at 5 MHz takes
+    # the phase past -180 deg first
+    margin, _ = inner_margin(FIN, miller_loop(FIN, 1e7, 20e6, 200e6, 5e6))
+    assert margin == pytest.approx(exact_inner(1e7, 20e6, 200e6, 5e6)[0], abs=0.3)
+    assert margin < 0
+    assert inner_margin(FIN, miller_loop(FIN, 1e7, 2e6, 20e6))[0] > margin + 40
+
+
+def test_inner_loop_without_crossing_refused():
+    with pytest.raises(MeasureError):
+        inner_margin(FIN, 1e-9 * miller_loop(FIN, 1e7, 2e6, 20e6))
+
+
+def test_inner_loop_rising_at_the_top_refused():
+    gain = miller_loop(FIN, 1e7, 2e6, 20e6)
+    gain[-5:] = 2.0
+    with pytest.raises(MeasureError):
+        inner_margin(FIN, gain)
+
+
+# ----------------------------------------------------------------------------
+# Full-current hold point
+# ----------------------------------------------------------------------------
+def clipped_sweep(polarity, level, stop=1.8):
+    v_in = -polarity * np.linspace(0, stop, 361)
+    v_out = polarity * np.minimum(np.abs(v_in), level + 0.02 * np.tanh((np.abs(v_in) - level) / 0.05))
+    return v_in, v_out
+
+
+@pytest.mark.parametrize("polarity, level", [(1, 1.116), (-1, 0.81)])
+def test_clip_hold_known(polarity, level):
+    v_in, v_out = clipped_sweep(polarity, level)
+    clip, target = clip_hold(v_in, v_out, polarity)
+    assert clip == pytest.approx(polarity * (level + 0.02), abs=1e-3)
+    assert target == pytest.approx(0.9 * clip)
+
+
+def test_sweep_that_never_clips_refused():
+    v_in = -np.linspace(0, 1.8, 361)
+    with pytest.raises(MeasureError, match="never clipped"):
+        clip_hold(v_in, -v_in, 1)
+
+
+def test_sweep_of_wrong_polarity_refused():
+    v_in, v_out = clipped_sweep(1, 1.1)
+    with pytest.raises(MeasureError):
+        clip_hold(v_in, v_out, -1)
