@@ -26,8 +26,8 @@ POUT = 10e-3
 RLOAD = float(os.environ.get("SIGNOFF_RLOAD", "32"))
 RIN = 10e3
 RSOURCE = 50.0
-CM1 = 32e-12
-CM2 = 24e-12
+CM1 = 33e-12
+CM2 = 27.2e-12
 # Rin and Rf in series load OUT beside the 32 ohm
 RF_LOAD = 2 * RIN
 A2 = 450.0

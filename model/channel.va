@@ -37,10 +37,10 @@ module channel_model(in, out, agnd, vph, vnh, vpl, vnl, dvdd,
     parameter real gm1        = 204e-6;
     parameter real a1         = 2600;       // stage-1 DC gain, r1 = a1 / gm1
     parameter real itail      = 20e-6;      // stage-1 output current limit
-    parameter real cm1        = 32e-12;
+    parameter real cm1        = 33e-12;
     parameter real gm2        = 94.6e-6;    // over the inner Miller capacitors
     parameter real a2         = 450;        // stage-2 DC gain, r2 = a2 / gm2
-    parameter real cm2        = 24e-12;     // four inner Miller capacitors of 6 pF
+    parameter real cm2        = 27.2e-12;   // four inner Miller capacitors of 6.8 pF
 
     // ------------------------------------------------------------------------
     // Output stage and handover

@@ -25,10 +25,10 @@ xvswitch  VSWP VSWN VPL VNL AGND VNH VPH ENA ENA_B         vswitch
 * ----------------------------------------------------------------------------
 * Outer Miller capacitor
 * ----------------------------------------------------------------------------
-* 32 pF: 20 pF left 58 deg into 16 ohm at typical. The 6 pF inner Miller
+* 33 pF: 20 pF left 58 deg into 16 ohm at typical. The 6.8 pF inner Miller
 * capacitors that keep the loop through CM1 stable into 1 nF lower the second
-* pole, and 32 pF holds the 16 ohm margin near 60 deg again.
-xcm1      CM1T V1 cap_cmim w=146e-6 l=146e-6 m=1
+* pole, and 33 pF holds the 16 ohm margin above 55 deg again.
+xcm1      CM1T V1 cap_cmim w=148.3e-6 l=148.3e-6 m=1
 
 * Probe of the loop that closes through CM1 around stage 2 and the output
 * devices. It stays at 0 V and 0 A except in the loop bench, which drives it.

@@ -64,8 +64,8 @@ T {Miller compensation} 20 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 160 -200 0 0 {name=RZPL w=1u l=38u model=rppd body=VNH spiceprefix=X b=0 m=1}
 T {nulling resistor
 9.8 kohm, lead at 1 nF} 145 -215 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 -110 0 0 {name=CPL model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-T {inner Miller 6.0 pF} 145 -75 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 -110 0 0 {name=CPL model=cap_cmim w=67.3u l=67.3u m=1 spiceprefix=X}
+T {inner Miller 6.8 pF} 145 -75 0 1 0.2 0.2 {}
 N 160 -260 160 -230 {lab=GPL}
 N 160 -170 160 -140 {lab=ZPL}
 N 160 -80 160 0 {lab=OUT}
@@ -73,16 +73,16 @@ C {devices/lab_wire.sym} 160 -155 0 0 {name=l3 sig_type=std_logic lab=ZPL}
 C {sg13g2_pr/rppd.sym} 620 -200 0 0 {name=RZPH w=1u l=38u model=rppd body=VNH spiceprefix=X b=0 m=1}
 T {nulling resistor
 9.8 kohm, lead at 1 nF} 605 -215 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 -110 0 0 {name=CPH model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-T {inner Miller 6.0 pF} 605 -75 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 -110 0 0 {name=CPH model=cap_cmim w=67.3u l=67.3u m=1 spiceprefix=X}
+T {inner Miller 6.8 pF} 605 -75 0 1 0.2 0.2 {}
 N 620 -170 620 -140 {lab=ZPH}
 N 620 -80 620 0 {lab=OUT}
 C {devices/lab_wire.sym} 620 -155 0 0 {name=l4 sig_type=std_logic lab=ZPH}
 C {sg13g2_pr/rppd.sym} 160 200 2 1 {name=RZNL w=1u l=38u model=rppd body=VNH spiceprefix=X b=0 m=1}
 T {nulling resistor
 9.8 kohm, lead at 1 nF} 145 185 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 110 2 1 {name=CNL model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-T {inner Miller 6.0 pF} 145 64 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 110 2 1 {name=CNL model=cap_cmim w=67.3u l=67.3u m=1 spiceprefix=X}
+T {inner Miller 6.8 pF} 145 64 0 1 0.2 0.2 {}
 N 160 260 160 230 {lab=GNL}
 N 160 170 160 140 {lab=ZNL}
 N 160 80 160 0 {lab=OUT}
@@ -90,8 +90,8 @@ C {devices/lab_wire.sym} 160 155 0 0 {name=l5 sig_type=std_logic lab=ZNL}
 C {sg13g2_pr/rppd.sym} 620 200 2 1 {name=RZNH w=1u l=38u model=rppd body=VNH spiceprefix=X b=0 m=1}
 T {nulling resistor
 9.8 kohm, lead at 1 nF} 605 185 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 110 2 1 {name=CNH model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-T {inner Miller 6.0 pF} 605 64 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 110 2 1 {name=CNH model=cap_cmim w=67.3u l=67.3u m=1 spiceprefix=X}
+T {inner Miller 6.8 pF} 605 64 0 1 0.2 0.2 {}
 N 620 170 620 140 {lab=ZNH}
 N 620 80 620 0 {lab=OUT}
 C {devices/lab_wire.sym} 620 155 0 0 {name=l6 sig_type=std_logic lab=ZNH}
