@@ -62,14 +62,18 @@ def main():
     for label, (t, v_in, v_out, _, _) in (("tone", tone), ("ramp", ramp)):
         for peak, level in clipped_peaks(v_in, v_out):
             start, recovered, end = recovery(t, v_in, v_out, peak, level)
-            ring = ringing(t, v_in, v_out, recovered, end)
             recoveries.append(recovered - start)
+            message = (f"{label}: clip at {level:.4g} V near {t[peak] * 1e6:.4g} us, IN back inside at "
+                       f"{start * 1e6:.4g} us, ")
+            if recovered >= end:
+                print(message + f"not within 1 % of -IN by {end * 1e6:.4g} us, where |IN| is half the clip")
+                continue
+            ring = ringing(t, v_in, v_out, recovered, end)
             ringings.append(ring)
-            print(f"{label}: clip at {level:.4g} V near {t[peak] * 1e6:.4g} us, IN back inside at "
-                  f"{start * 1e6:.4g} us, recovered after {(recovered - start) * 1e6:.3g} us, "
-                  f"ringing {ring * 1e3:.3g} mV")
+            print(message + f"recovered after {(recovered - start) * 1e6:.3g} us, ringing {ring * 1e3:.3g} mV")
     emit("recovery_us", max(recoveries) * 1e6)
-    emit("ringing_mv", max(ringings) * 1e3)
+    if ringings:
+        emit("ringing_mv", max(ringings) * 1e3)
 
     # OUT from its level at IN = 0, so the untrimmed offset at code 32 does
     # not count against 1% of a small IN

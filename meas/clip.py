@@ -155,7 +155,9 @@ def recovery(t, v_in, v_out, peak, level, band=0.01, floor=0.1):
 
     The start is where |IN| falls back below the clip level after the peak,
     and the end where it falls below half of it. OUT has recovered once
-    |OUT + IN| stays within `band` of |IN| up to the end. OUT is taken from
+    |OUT + IN| stays within `band` of |IN| up to the end; an output still
+    outside the band at the end gives the end, so the recovery time is then a
+    lower bound that spans the whole window. OUT is taken from
     its level at IN = 0 (the untrimmed offset), and below |IN| = `floor`
     every point counts as inside the band.
     """
@@ -183,9 +185,7 @@ def recovery(t, v_in, v_out, peak, level, band=0.01, floor=0.1):
 
     window = np.arange(first, last + 1)
     outside = window[error[window] > allowed[window]]
-    if len(outside) and outside[-1] == last:
-        raise MeasureError(f"OUT is still {error[last] * 1e3:.3g} mV from -IN when IN reaches half the clip level")
-    recovered = first if len(outside) == 0 else int(outside[-1]) + 1
+    recovered = first if len(outside) == 0 else min(int(outside[-1]) + 1, last)
     return float(t[first]), float(t[recovered]), float(t[last])
 
 

@@ -167,9 +167,11 @@ def test_run_that_never_clips_fails(tmp_path, monkeypatch, capsys, which):
         run(tmp_path, monkeypatch, capsys, **{which: runs[which]})
 
 
-def test_output_that_never_recovers_fails(tmp_path, monkeypatch, capsys):
+def test_output_that_never_recovers(tmp_path, monkeypatch, capsys):
     t, vectors = ramp_run()
-    # 5 % short of -IN once the first clip is over
+    # 5 % short of -IN once the first clip is over: the recovery spans the
+    # whole window, from IN back below 0.95 V to 0.475 V on a 2.6 V/ms ramp
     vectors[1] = np.where(t > 0.6e-3, 0.95 * vectors[1], vectors[1])
-    with pytest.raises(MeasureError, match="still"):
-        run(tmp_path, monkeypatch, capsys, ramp=(t, vectors))
+    found = run(tmp_path, monkeypatch, capsys, ramp=(t, vectors))
+    assert found["recovery_us"] == pytest.approx(0.475 / 2.6 / PIN * 1e3, rel=0.02)
+    assert found["recovery_us"] > 20

@@ -896,3 +896,42 @@ N 4100 610 4100 740 {lab=VNH}
 N 4100 550 4100 500 {lab=YR}
 N 4100 500 4180 500 {lab=YR}
 C {devices/lab_pin.sym} 4180 500 0 1 {name=l221 lab=YR}
+
+T {V1 catch} 4560 -260 0 0 0.3 0.3 {}
+N 4500 -140 4900 -140 {lab=VPH}
+C {devices/lab_pin.sym} 4500 -140 0 0 {name=l212 lab=VPH}
+N 4500 740 4900 740 {lab=VNH}
+C {devices/lab_pin.sym} 4500 740 0 0 {name=l213 lab=VNH}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4620 0 0 0 {name=MKD l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {catch level, two
+VSG below VPH} 4650 45 0 0 0.15 0.15 {}
+N 4640 -140 4640 -30 {lab=VPH}
+N 4640 0 4660 0 {lab=VPH}
+N 4660 0 4660 -30 {lab=VPH}
+N 4660 -30 4640 -30 {lab=VPH}
+N 4600 0 4560 0 {lab=VKL}
+N 4560 0 4560 60 {lab=VKL}
+N 4560 60 4640 60 {lab=VKL}
+N 4640 30 4640 250 {lab=VKL}
+C {devices/lab_wire.sym} 4640 150 0 0 {name=l214 lab=VKL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4620 280 0 0 {name=MKC l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {catches V1 two VSG below
+VPH after a clip, so V1
+need not slew back from VNH} 4650 325 0 0 0.15 0.15 {}
+N 4640 280 4700 280 {lab=VPH}
+C {devices/lab_pin.sym} 4700 280 0 1 {name=l215 lab=VPH}
+N 4600 280 4560 280 {lab=V1}
+N 4560 280 4560 340 {lab=V1}
+N 4560 340 4640 340 {lab=V1}
+N 4640 310 4640 400 {lab=V1}
+C {devices/lab_pin.sym} 4640 400 0 1 {name=l216 lab=V1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4620 580 0 0 {name=MKB l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1.25 uA holds the level} 4650 625 0 0 0.15 0.15 {}
+N 4600 580 4560 580 {lab=BN}
+C {devices/lab_pin.sym} 4560 580 0 0 {name=l217 lab=BN}
+N 4640 580 4660 580 {lab=VNH}
+N 4660 580 4660 610 {lab=VNH}
+N 4660 610 4640 610 {lab=VNH}
+N 4640 610 4640 740 {lab=VNH}
+N 4640 550 4640 480 {lab=VKL}
+C {devices/lab_pin.sym} 4640 480 0 1 {name=l218 lab=VKL}
