@@ -19,9 +19,12 @@
 * with 1 nF on OUT it rang at 5 MHz while the probe at OUT read 71 deg. The
 * second probe (vcm1 and icm1 inside amp) breaks that loop.
 *
-* With fullscale = +1 or -1 a DC sweep of IN first finds where OUT clips,
+* With fullscale = +1 or -1 a slow ramp of IN first finds where OUT clips,
 * and the hold point is set to 90 % of that level, so the high stage carries
-* about 90 % of the corner's clip current into the load.
+* about 90 % of the corner's clip current into the load. The ramp takes
+* 200 us to +/-1.8 V, quasi-static against the 0.5 MHz loop. A DC sweep did
+* the same at +1 but found no operating point past -VSW at -1, even in
+* 50 mV steps or started from the clipped end.
 
 .include $ROOT/spice/amp.spice
 .include $ROOT/spice/channel.spice
@@ -101,13 +104,15 @@ iinj    0       OUT  dc 0 ac 0
 * ----------------------------------------------------------------------------
 * Full-current hold point
 * ----------------------------------------------------------------------------
+* The operating point at the hold level may need ngspice's transient
+* fallback; the post script checks that OUT sits within 2 % of its target.
 op
 let full = v(full)
 if abs(full) > 0.5
   set polarity = $&full
   let sweep_stop = -1.8 * full
-  let sweep_step = -0.005 * full
-  dc vsig 0 $&sweep_stop $&sweep_step
+  alter @vsig[pulse] = [ 0 $&sweep_stop 0 200e-6 5e-9 1 2 ]
+  tran 0.2u 200u 0 0.2u
   wrdata loop_sweep.txt v(in) v(out)
   let clip   = vecmax(v(out) * $polarity)
   let target = 0.9 * clip * $polarity
