@@ -243,13 +243,15 @@ def test_garbled_run_fails(tmp_path, monkeypatch):
         bench_loop.main()
 
 
-def test_recorded_run_at_switching_point(monkeypatch, capsys):
-    # schematic run at tt, 16 ohm, OUT held at +VSW; the first cut's netlists
-    folder = Path(__file__).parent / "cases" / "loop_vsw_16ohm"
+def test_recorded_run_into_1nf(monkeypatch, capsys):
+    # schematic run at ff_hot, open 1 nF, OUT held at 0 V; inner Miller
+    # capacitors of 6.8 pF with 9.8 kohm and CM1 of 33 pF
+    folder = Path(__file__).parent / "cases" / "loop_1nf_ff_hot"
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     bench_loop.main()
     found = figures(capsys)
-    assert found["pm_deg"] == pytest.approx(68.54, abs=0.05)
-    assert found["rhp_pole_hz"] == pytest.approx(42.2, rel=0.02)
-    assert found["overshoot_pct"] == pytest.approx(1.47, abs=0.05)
-    assert found["iactive_ma"] == pytest.approx(0.216, rel=0.01)
+    assert found["pm_deg"] == pytest.approx(72.23, abs=0.05)
+    assert found["pm_inner_deg"] == pytest.approx(49.26, abs=0.05)
+    assert found["rhp_pole_hz"] == 0
+    assert found["ring_ratio"] == 0
+    assert found["iactive_ma"] == pytest.approx(0.495, rel=0.01)
