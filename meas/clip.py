@@ -126,12 +126,13 @@ def tracking_swing(v_in, v_out, band=0.01, floor=0.1, dip=DIP):
 # ----------------------------------------------------------------------------
 # Recovery and ringing after a clip
 # ----------------------------------------------------------------------------
-def clipped_peaks(v_in, v_out, depth=0.05):
+def clipped_peaks(v_in, v_out, depth=0.05, margin=0.05):
     """Index of |IN|'s peak and the clip level |OUT| of each clipped half-wave.
 
     A half-wave counts as clipped when, at its peak, |OUT| stays below |IN|
-    by more than `depth` times |IN|. Both polarities must clip, or there is
-    no recovery to measure.
+    by more than `depth` times |IN| and by more than `margin` volts, so that
+    the output offset on a short partial half-wave at the end of a run does
+    not count. Both polarities must clip, or there is no recovery to measure.
     """
     v_in = np.asarray(v_in, dtype=float)
     v_out = np.asarray(v_out, dtype=float)
@@ -141,7 +142,8 @@ def clipped_peaks(v_in, v_out, depth=0.05):
     peaks = []
     for start, stop in half_waves(v_in):
         peak = start + int(np.argmax(np.abs(v_in[start:stop])))
-        if abs(v_out[peak]) < (1 - depth) * abs(v_in[peak]):
+        short = abs(v_in[peak]) - abs(v_out[peak])
+        if short > depth * abs(v_in[peak]) and short > margin:
             level = float(np.max(np.abs(v_out[start:stop])))
             peaks.append((peak, level, float(np.sign(v_in[peak]))))
     for polarity in (1.0, -1.0):

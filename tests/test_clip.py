@@ -199,3 +199,12 @@ def test_ringing_known(amplitude):
 def test_ringing_window_too_short():
     with pytest.raises(MeasureError):
         ringing(TF, -TONEF, TONEF, 0.3e-3, 0.3e-3 + 3e-6)
+
+
+def test_partial_half_wave_with_offset_not_clipped():
+    # the run ends 10 us into the next cycle, with 6 mV of output offset
+    t = np.linspace(0, 1.01e-3, 101001)
+    tone = 1.6 * np.sin(2 * np.pi * 1e3 * t)
+    v_out = -np.sign(tone) * np.minimum(np.abs(tone), 1.1) + 0.006
+    found = clipped_peaks(tone, v_out)
+    assert len(found) == 2
