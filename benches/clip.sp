@@ -1,4 +1,4 @@
-* clip : low-rail reverse current and fold-back at clipping
+* clip : low-rail reverse current, fold-back and recovery at clipping
 * ============================================================================
 * clip.sp : overdrive of the channel, 32 ohm tone and 16 ohm ramp
 * ============================================================================
@@ -9,11 +9,9 @@
 * The 1 Tohm shunt lets both operating points (32 ohm and 16 ohm) converge
 * by gmin stepping, without the transient fallback. Both transients stop
 * now and then with "timestep too small" as OUT leaves a negative clip,
-* naming a node of the D5 level shifter although it is at rest. The tone
-* stopped at 0.42 ms at tt under KLU and under the default solver with a
-* 0.1 us step limit, and runs KLU with a 0.05 us limit. The 16 ohm ramp
-* stopped at 0.56 ms at ss_cold under KLU, and under the default solver
-* with a 0.1 us limit, so it runs the default solver with a 1 us limit.
+* naming a node of the D5 level shifter although it is at rest. Under KLU
+* with a 50 ns step limit both ran through at tt, ss_cold and ff_hot, and
+* 50 ns also resolves a ringing of a few MHz after a clip.
 .option rshunt=1e12 klu
 
 .param dvdd      = {-vdd + vdig}
@@ -59,17 +57,16 @@ rsig    INS     IN   50
 * a little more, because the first point written may fall just after tstart.
 .control
 save v(in) v(out) i(vpl) i(vnl)
-tran 0.5u 1.06m 50u 0.05u
+tran 0.5u 1.06m 50u 50n
 wrdata clip_tone.txt v(in) v(out) i(vpl) i(vnl)
 
 * 16 ohm ramp, 0.5 ms a leg
 alterparam tone_peak = 0
-alterparam ramp_peak = 0.9
+alterparam ramp_peak = 1.3
 alterparam load = 16
 reset
 save v(in) v(out) i(vpl) i(vnl)
-option sparse
-tran 1u 2m 0 1u
+tran 1u 2m 0 50n
 wrdata clip_ramp.txt v(in) v(out) i(vpl) i(vnl)
 .endc
 .end
