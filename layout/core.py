@@ -2,6 +2,7 @@
 # core.py : outstage and handover layout, writes doc/core_layout.png
 # ============================================================================
 
+import math
 import os
 import sys
 
@@ -19,7 +20,7 @@ PNG = os.path.join(ROOT, "doc", "core_layout.png")
 HANDOVER = {
     "MB1":  ("p",  8.0, 4.0,  1, "IB",  "IB",   "VPH"),
     "MEN":  ("p",  1.0, 0.45, 1, "IB",  "ENA",  "VPH"),
-    "MTP":  ("p", 16.0, 4.0,  2, "TP",  "IB",   "VPH"),
+    "MTP":  ("p", 48.0, 4.0,  6, "TP",  "IB",   "VPH"),
     "MHP1": ("p", 80.0, 1.0,  4, "XH",  "OUT",  "TP"),
     "MHP2": ("p", 80.0, 1.0,  4, "XL",  "VSWP", "TP"),
     "MKH":  ("n",  3.2, 8.0,  1, "XH",  "BN",   "VNH"),
@@ -28,7 +29,7 @@ HANDOVER = {
     "MPL":  ("p",  8.0, 2.0,  1, "SPL", "VNH",  "XL"),
     "MB2":  ("p",  8.0, 4.0,  1, "BN",  "IB",   "VPH"),
     "MB3":  ("n",  4.0, 8.0,  1, "BN",  "BN",   "VNH"),
-    "MTN":  ("n",  8.0, 8.0,  2, "TN",  "BN",   "VNH"),
+    "MTN":  ("n", 24.0, 8.0,  6, "TN",  "BN",   "VNH"),
     "MHN1": ("n", 80.0, 1.0,  4, "YH",  "OUT",  "TN"),
     "MHN2": ("n", 80.0, 1.0,  4, "YL",  "VSWN", "TN"),
     "MQH":  ("p",  6.4, 4.0,  1, "YH",  "IB",   "VPH"),
@@ -38,10 +39,10 @@ HANDOVER = {
 }
 
 OUTSTAGE = {
-    "MPL":  ("p", 1160.0, 0.45, 58, "OUT", "GPL", "VPL"),
-    "MPH":  ("p", 600.0, 0.45, 30, "OUT", "GPH", "VPH"),
-    "MNL":  ("n", 270.0, 0.45, 18, "OUT", "GNL", "VNL"),
-    "MNH":  ("n", 180.0, 0.45, 12, "OUT", "GNH", "VNH"),
+    "MPL":  ("p", 1160.0, 0.45, 200, "OUT", "GPL", "VPL"),
+    "MPH":  ("p",  600.0, 0.45, 200, "OUT", "GPH", "VPH"),
+    "MNL":  ("n",  270.0, 0.45, 200, "OUT", "GNL", "VNL"),
+    "MNH":  ("n",  180.0, 0.45, 200, "OUT", "GNH", "VNH"),
     "MRPL": ("p",   5.8, 0.45,  1, "ISU", "GPL", "VPL"),
     "MRPH": ("p",   3.0, 0.45,  1, "ISU", "GPH", "VPH"),
     "MRNL": ("n",  1.35, 0.45,  1, "ISD", "GNL", "VNL"),
@@ -182,13 +183,13 @@ def centroid(table, first, second, dummy_gate):
 class Array:
     """One multi-finger PCell; every stripe is widened and carried on Metal2."""
 
-    def __init__(self, canvas, group, x, y):
+    def __init__(self, canvas, group, x, y, stripe=STRIPE):
         kind, finger, length, gates, stripes = group
 
         # geometry of the kit's nmosHV and pmosHV: stripe at 0.15 um, gate at
         # 0.34 um, finger pitch L + 0.38 um
         pitch = length + 0.38
-        self.kind, self.finger, self.length = kind, finger, length
+        self.kind, self.finger, self.length, self.stripe = kind, finger, length, stripe
         self.left, self.bottom = x, y
         self.right = x + len(gates) * pitch + 0.30
         self.top = y + finger
@@ -201,16 +202,16 @@ class Array:
         canvas.pcell(name, {"w": f"{snap(finger * len(gates)):.3f}u", "l": f"{length:.3f}u",
                             "ng": len(gates)}, x, y)
         for net, xc in self.stripes:
-            for metal in ("Metal1", "Metal2"):
-                canvas.box(metal, xc - STRIPE / 2, y, xc + STRIPE / 2, self.top)
+            canvas.box("Metal1", xc - STRIPE / 2, y, xc + STRIPE / 2, self.top)
+            canvas.box("Metal2", xc - stripe / 2, y, xc + stripe / 2, self.top)
             canvas.cuts("Via1", xc - VIA / 2, y + 0.06, xc + VIA / 2, self.top - 0.06)
 
 
-def place_row(canvas, groups, x, y, gap, top=False):
+def place_row(canvas, groups, x, y, gap, top=False, stripe=STRIPE):
     """Arrays left to right, bottoms on y, or tops on y where top is set."""
     arrays = []
     for group in groups:
-        array = Array(canvas, group, x, y - group[1] if top else y)
+        array = Array(canvas, group, x, y - group[1] if top else y, stripe)
         arrays.append(array)
         x = array.right + gap
     return arrays
@@ -426,30 +427,38 @@ def handover(layout):
 # ----------------------------------------------------------------------------
 # outstage
 # ----------------------------------------------------------------------------
-def bus_width(current_ma):
-    """Height of a Metal3 and Metal4 bus for a peak current."""
-    return snap(current_ma / (2 * DENSITY))
+# Every output device may carry the whole peak output current, the low ones
+# too: a late handover at high frequency leaves the low device driving past
+# VSW, up to its rail into 16 ohm.
+PEAK_MA     = 75.0
+BUS_METALS  = 3                       # Metal3 to Metal5, one outline
+BUS         = math.ceil(PEAK_MA / (BUS_METALS * 2.0))
+OUT_STRIPE  = 0.50                    # Metal2 stripe of an output finger
+OVERLAP     = 2.0                     # stripe under its bus, Via2 filled
+CHANNEL     = 1.2                     # ring or bus to the nearest track
 
 
 def split(table, name, replica):
-    """An output device in two halves with its replica between them, all
-    fingers in one direction."""
+    """An output device in two halves with its replica finger between them."""
     kind, w, l, ng, drain, gate, source = table[name]
-    first = (ng + 1) // 2
+    first = ng // 2
     halves = []
     for count in (first, ng - first):
         stripes = [source if k % 2 == 0 else drain for k in range(count + 1)]
         halves.append((kind, w / ng, l, [gate] * count, stripes))
+    replica_finger = single(table, replica)[1]
+    if abs(replica_finger - w / ng) > 1e-6:
+        sys.exit(f"core.py: {replica} is not one finger of {name}")
     return [halves[0], single(table, replica), halves[1]]
 
 
-def windows(canvas, groups, y, top):
+def windows(canvas, groups, y, top, stripe):
     """Places each window's arrays; returns the arrays, the window edges and
     the x where each window's gate leaves on Metal2."""
     arrays, edges, exits = [], [], []
     x = 0.0
     for window in groups:
-        placed = place_row(canvas, window, x + 1.5, y, 1.5, top)
+        placed = place_row(canvas, window, x + 1.5, y, 1.5, top, stripe)
         arrays.append(placed)
         exits.append(placed[-1].right + 1.5)
         edges.append((x, placed[-1].right + 3.0))
@@ -457,132 +466,220 @@ def windows(canvas, groups, y, top):
     return arrays, edges, exits
 
 
+def to_bus(canvas, arrays, net, bus, up):
+    """Each stripe of a net on Metal2 into a bus (y range), Via2 in the overlap."""
+    low, high = bus
+    near, far = (low, low + OVERLAP) if up else (high - OVERLAP, high)
+    for array in arrays:
+        edge = array.top if up else array.bottom
+        for stripe_net, xc in array.stripes:
+            if stripe_net != net:
+                continue
+            half = array.stripe / 2
+            canvas.box("Metal2", xc - half, edge, xc + half, far if up else near)
+            canvas.cuts("Via2", xc - half + 0.05, near + 0.1, xc + half - 0.05, far - 0.1)
+
+
+def to_track(canvas, arrays, net, y_track, up):
+    for array in arrays:
+        edge = array.top if up else array.bottom
+        for stripe_net, xc in array.stripes:
+            if stripe_net != net:
+                continue
+            half = array.stripe / 2
+            canvas.box("Metal2", xc - half, edge, xc + half, y_track + (0.2 if up else -0.2))
+            canvas.cuts("Via2", xc - VIA / 2, y_track - VIA / 2, xc + VIA / 2, y_track + VIA / 2)
+
+
+def bus(canvas, x1, y1, x2, y2):
+    """Metal3 to Metal5 on one outline; cuts kept clear of the edges so that
+    buses may abut."""
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        canvas.box(metal, x1, y1, x2, y2)
+    for via in ("Via3", "Via4"):
+        canvas.cuts(via, x1 + 0.3, y1 + 0.3, x2 - 0.3, y2 - 0.3, VIA, 1.0)
+
+
+def tie(canvas, x, y):
+    """Via1 from a Metal2 lane onto a ring corner."""
+    canvas.cuts("Via1", x - VIA / 2, y - 0.3, x + VIA / 2, y + 0.3)
+
+
+def stage(canvas, table, high, y):
+    """One push-pull stage from the bottom up: nMOS rail bus, nMOS row, its
+    channel, OUT bus, pMOS channel, pMOS row, pMOS rail bus."""
+    p_name, n_name = ("MPH", "MNH") if high else ("MPL", "MNL")
+    p_groups = [split(table, p_name, "MR" + p_name[1:])]
+    n_groups = [split(table, n_name, "MR" + n_name[1:])]
+    if high:
+        p_groups.append([single(table, "MKU")])
+        n_groups.append([single(table, "MKD")])
+    p_rail, n_rail = table[p_name][6], table[n_name][6]
+    p_tracks = ["ISU", table[p_name][5]] + (["VNL", "VNH"] if high else [])
+    n_tracks = ["ISD", table[n_name][5]] + (["VPL", "VPH"] if high else [])
+    p_height = max(group[1] for window in p_groups for group in window)
+    n_height = max(group[1] for window in n_groups for group in window)
+
+    # nMOS rail bus, ring and row, outputs on top
+    place = {}
+    place[n_rail] = (y, y + BUS)
+    n_inner_bottom = y + BUS + 1.5 + TAP
+    n_top = n_inner_bottom + 1.0 + n_height
+    n_windows, n_edges, n_exits = windows(canvas, n_groups, n_top, True, OUT_STRIPE)
+    n_gate_y = n_top + 0.8
+    n_inner_top = n_gate_y + 0.8
+
+    # channels and the OUT bus between the rows
+    y = n_inner_top + TAP + CHANNEL
+    n_track_y = {}
+    for net in n_tracks:
+        n_track_y[net] = y
+        y += PITCH
+    place["OUT"] = (y - PITCH + CHANNEL, y - PITCH + CHANNEL + BUS)
+    y = place["OUT"][1] + CHANNEL
+    p_track_y = {}
+    for net in p_tracks:
+        p_track_y[net] = y
+        y += PITCH
+    p_inner_bottom = y - PITCH + CHANNEL + TAP
+    p_gate_y = p_inner_bottom + 0.8
+    p_bottom = p_gate_y + 1.0
+    p_windows, p_edges, p_exits = windows(canvas, p_groups, p_bottom, False, OUT_STRIPE)
+    p_inner_top = p_bottom + p_height + 1.0
+    place[p_rail] = (p_inner_top + TAP + 1.5, p_inner_top + TAP + 1.5 + BUS)
+
+    # guard rings, one wall between each pair of windows
+    for kind, edges, inner in (("p", p_edges, (p_inner_bottom, p_inner_top)),
+                               ("n", n_edges, (n_inner_bottom, n_inner_top))):
+        ring(canvas, kind, edges[0][0], inner[0], edges[-1][1], inner[1],
+             [edge[1] for edge in edges[:-1]])
+    canvas.box("ThickGateOx", 0.8, p_bottom - 0.7, p_edges[-1][1] - 0.8, p_inner_top - 0.3)
+    canvas.box("ThickGateOx", 0.8, n_inner_bottom + 0.3, n_edges[-1][1] - 0.8, n_gate_y - 0.3)
+
+    # gates: poly to one Metal1 track a window, then to the channel on Metal2
+    exits = {}
+    for rows, row_exits, gate_y, track_y, up in ((p_windows, p_exits, p_gate_y, p_track_y, False),
+                                                 (n_windows, n_exits, n_gate_y, n_track_y, True)):
+        for window, exit_x in zip(rows, row_exits):
+            net = window[0].gates[0][0]
+            exits[net] = exit_x
+            gates_to(canvas, window, net, gate_y, up)
+            track(canvas, "Metal1", gate_y, window[0].left, exit_x + 0.3, 0.3)
+            stack(canvas, "Metal1", "Metal2", exit_x - 0.3, gate_y - 0.15, exit_x + 0.3, gate_y + 0.15)
+            canvas.box("Metal2", exit_x - 0.3, min(gate_y, track_y[net]) - 0.2,
+                       exit_x + 0.3, max(gate_y, track_y[net]) + 0.2)
+            canvas.cuts("Via2", exit_x - VIA / 2, track_y[net] - VIA / 2, exit_x + VIA / 2,
+                        track_y[net] + VIA / 2)
+
+    # output and rail stripes into their buses, sense and clamp stripes to tracks
+    p_rows = [array for window in p_windows for array in window]
+    n_rows = [array for window in n_windows for array in window]
+    to_bus(canvas, p_rows, "OUT", place["OUT"], False)
+    to_bus(canvas, n_rows, "OUT", place["OUT"], True)
+    to_bus(canvas, p_rows, p_rail, place[p_rail], True)
+    to_bus(canvas, n_rows, n_rail, place[n_rail], False)
+    to_track(canvas, p_rows, "ISU", p_track_y["ISU"], False)
+    to_track(canvas, n_rows, "ISD", n_track_y["ISD"], True)
+    if high:
+        to_track(canvas, p_rows, "VNH", p_track_y["VNH"], False)
+        to_track(canvas, n_rows, "VPH", n_track_y["VPH"], True)
+
+        # rings tied where the high rail stripes cross them
+        for row, net, y_tie in ((p_windows[0], "VPH", p_inner_top + TAP / 2),
+                                (n_windows[0], "VNH", n_inner_bottom - TAP / 2)):
+            for array in row:
+                for stripe_net, xc in array.stripes:
+                    if stripe_net == net:
+                        tie(canvas, xc, y_tie)
+
+    # where each channel track starts: its leftmost stripe or gate exit
+    starts = dict(exits)
+    for array in p_rows + n_rows:
+        for net, xc in array.stripes:
+            if net in p_tracks + n_tracks:
+                starts[net] = min(starts.get(net, xc), xc)
+
+    right = max(p_edges[-1][1], n_edges[-1][1]) + TAP
+    corners = {"p": p_inner_top + TAP / 2, "n": n_inner_top + TAP / 2}
+    return {"bus": place, "tracks": {**n_track_y, **p_track_y}, "exits": exits, "starts": starts,
+            "right": right, "corners": corners, "top": place[p_rail][1]}
+
+
 def outstage(layout):
     canvas = Canvas(layout, "outstage")
     table = OUTSTAGE
-    out_bus = bus_width(60.0)
-    high_bus = bus_width(60.0)
-    low_bus = bus_width(30.0)
 
-    # windows: high stage, low stage, sense clamp
-    p_windows, p_edges, p_exits = windows(canvas, [
-        split(table, "MPH", "MRPH"), split(table, "MPL", "MRPL"), [single(table, "MKU")]], 0.0, False)
-    p_rows = [array for window in p_windows for array in window]
-    p_inner = (-1.8, max(array.top for array in p_rows) + 1.0)
-    p_gate_y = -1.0
+    # low stage below the high stage
+    low = stage(canvas, table, False, 0.0)
+    high = stage(canvas, table, True, low["top"] + 1.5)
+    buses = {**low["bus"], **high["bus"]}
+    out_low, out_high = low["bus"]["OUT"], high["bus"]["OUT"]
+    right = max(low["right"], high["right"])
 
-    # top channel: VNH of the clamp, then the high and low rails
-    y_vnh_top = p_inner[1] + TAP + 1.2
-    y_vph = y_vnh_top + 1.5 + high_bus / 2
-    y_vpl = y_vph + high_bus / 2 + 1.5 + low_bus / 2
+    # lanes right of the rings: sense nets between the stages, clamp nets
+    # from the high stage's channels to their buses
+    lane_nets = ["ISU", "ISD", "VNL", "VPL", "VNH", "VPH"]
+    lane_x = {net: right + 2.0 + k * 1.5 for k, net in enumerate(lane_nets)}
+    for net in ("ISU", "ISD"):
+        ys = [low["tracks"][net], high["tracks"][net]]
+        canvas.box("Metal2", lane_x[net] - 0.3, min(ys) - 0.2, lane_x[net] + 0.3, max(ys) + 0.2)
+        for part, y_track in zip((low, high), ys):
+            track(canvas, "Metal3", y_track, part["starts"][net] - 0.3, lane_x[net] + 0.3)
+            canvas.cuts("Via2", lane_x[net] - VIA / 2, y_track - VIA / 2, lane_x[net] + VIA / 2,
+                        y_track + VIA / 2)
+        canvas.label("Metal3", lane_x[net], ys[1], net)
+    for net in ("VNL", "VPL", "VNH", "VPH"):
+        y_track = high["tracks"][net]
+        low_y, high_y = buses[net]
+        near, far = (low_y, low_y + OVERLAP) if low_y > y_track else (high_y - OVERLAP, high_y)
+        canvas.box("Metal2", lane_x[net] - 0.3, min(y_track - 0.2, near), lane_x[net] + 0.3,
+                   max(y_track + 0.2, far))
+        canvas.cuts("Via2", lane_x[net] - 0.25, near + 0.1, lane_x[net] + 0.25, far - 0.1)
+        track(canvas, "Metal3", y_track, high["starts"][net] - 0.3, lane_x[net] + 0.3)
+        canvas.cuts("Via2", lane_x[net] - VIA / 2, y_track - VIA / 2, lane_x[net] + VIA / 2,
+                    y_track + VIA / 2)
 
-    # middle channel: pMOS tracks, OUT, nMOS tracks
-    p_tracks = ["ISU", "GPH", "GPL", "VNL"]
-    p_track_y = {net: p_inner[0] - TAP - 1.2 - k * PITCH for k, net in enumerate(p_tracks)}
-    y_out = min(p_track_y.values()) - 1.2 - out_bus / 2
-    n_tracks = ["ISD", "GNH", "GNL", "VPL"]
-    n_track_y = {net: y_out - out_bus / 2 - 1.2 - k * PITCH for k, net in enumerate(n_tracks)}
-    n_inner_top = min(n_track_y.values()) - 1.2 - TAP
-    n_gate_y = n_inner_top - 0.8
-    n_windows, n_edges, n_exits = windows(canvas, [
-        split(table, "MNH", "MRNH"), split(table, "MNL", "MRNL"), [single(table, "MKD")]],
-        n_gate_y - 1.0, True)
-    n_rows = [array for window in n_windows for array in window]
-    n_inner = (min(array.bottom for array in n_rows) - 1.0, n_inner_top)
+    # buses: the rails span both stages' lanes, OUT joins on the left
+    left = -TAP - 2.0
+    bus_right = max(lane_x.values()) + 1.5
+    for net in ("VPH", "VNH", "VPL", "VNL"):
+        low_y, high_y = buses[net]
+        bus(canvas, left, low_y, bus_right, high_y)
+        canvas.label("Metal3", left + 1.0, (low_y + high_y) / 2, net)
+    link = left - 1.0 - BUS
+    bus(canvas, link, out_low[1], left - 1.0, out_high[0])
+    for low_y, high_y in (out_low, out_high):
+        bus(canvas, link, low_y, lane_x["ISU"] - 1.0, high_y)
+    canvas.label("Metal3", link + BUS / 2, (out_low[1] + out_high[0]) / 2, "OUT")
 
-    # bottom channel: VPH of the clamp, then the high and low rails
-    y_vph_bottom = n_inner[0] - TAP - 1.2
-    y_vnh = y_vph_bottom - 1.5 - high_bus / 2
-    y_vnl = y_vnh - high_bus / 2 - 1.5 - low_bus / 2
+    # low stage rings tied to the high rails on Metal2 left of the rows
+    for net, x, corner in (("VPH", -0.795, low["corners"]["p"]), ("VNH", -0.205, low["corners"]["n"])):
+        low_y, high_y = buses[net]
+        canvas.box("Metal2", x - 0.175, corner - 0.4, x + 0.175, high_y)
+        canvas.cuts("Via2", x - VIA / 2, low_y + 0.1, x + VIA / 2, high_y - 0.1)
+        tie(canvas, x, corner)
 
-    # guard rings, one wall between each pair of windows
-    for kind, edges, inner in (("p", p_edges, p_inner), ("n", n_edges, n_inner)):
-        ring(canvas, kind, edges[0][0], inner[0], edges[-1][1], inner[1],
-             [edge[1] for edge in edges[:-1]])
-    canvas.box("ThickGateOx", 0.8, -0.7, p_edges[-1][1] - 0.8, p_inner[1] - 0.3)
-    canvas.box("ThickGateOx", 0.8, n_inner[0] + 0.3, n_edges[-1][1] - 0.8, n_gate_y - 0.3)
-
-    # gates: poly to one Metal1 track a window, then down or up on Metal2
-    right = max(p_edges[-1][1], n_edges[-1][1]) + TAP
-    p_gates = [window[0].gates[0][0] for window in p_windows]
-    n_gates = [window[0].gates[0][0] for window in n_windows]
-    exits = dict(zip(p_gates + n_gates, p_exits + n_exits))
-    for window, net, exit_x in zip(p_windows, p_gates, p_exits):
-        gates_to(canvas, window, net, p_gate_y)
-        track(canvas, "Metal1", p_gate_y, window[0].left, exit_x + 0.3, 0.3)
-        stack(canvas, "Metal1", "Metal2", exit_x - 0.3, p_gate_y - 0.15, exit_x + 0.3, p_gate_y + 0.15)
-        canvas.box("Metal2", exit_x - 0.3, p_track_y[net] - 0.2, exit_x + 0.3, p_gate_y + 0.15)
-        canvas.cuts("Via2", exit_x - VIA / 2, p_track_y[net] - VIA / 2, exit_x + VIA / 2, p_track_y[net] + VIA / 2)
-    for window, net, exit_x in zip(n_windows, n_gates, n_exits):
-        gates_to(canvas, window, net, n_gate_y, up=True)
-        track(canvas, "Metal1", n_gate_y, window[0].left, exit_x + 0.3, 0.3)
-        stack(canvas, "Metal1", "Metal2", exit_x - 0.3, n_gate_y - 0.15, exit_x + 0.3, n_gate_y + 0.15)
-        canvas.box("Metal2", exit_x - 0.3, n_gate_y - 0.15, exit_x + 0.3, n_track_y[net] + 0.2)
-        canvas.cuts("Via2", exit_x - VIA / 2, n_track_y[net] - VIA / 2, exit_x + VIA / 2, n_track_y[net] + VIA / 2)
-
-    # output stripes, widened where only one direction runs
-    for row, up in ((p_rows, False), (n_rows, True)):
-        for array in row:
-            stripes_to(canvas, [array], "OUT", y_out, array.wide, up, out_bus, out_bus / 2 - 0.3)
-    for array in p_rows:
-        stripes_to(canvas, [array], "VPH", y_vph, array.wide, True, high_bus)
-        stripes_to(canvas, [array], "VPL", y_vpl, array.wide, True, low_bus)
-        stripes_to(canvas, [array], "ISU", p_track_y["ISU"])
-        stripes_to(canvas, [array], "VNH", y_vnh_top, up=True)
-    for array in n_rows:
-        stripes_to(canvas, [array], "VNH", y_vnh, array.wide, False, high_bus)
-        stripes_to(canvas, [array], "VNL", y_vnl, array.wide, False, low_bus)
-        stripes_to(canvas, [array], "ISD", n_track_y["ISD"], up=True)
-        stripes_to(canvas, [array], "VPH", y_vph_bottom)
-
-    # rings tied where the high rail stripes cross them
-    for row, net, y in ((p_windows[0], "VPH", p_inner[1] + TAP / 2), (n_windows[0], "VNH", n_inner[0] - TAP / 2)):
-        for array in row:
-            for stripe_net, xc in array.stripes:
-                if stripe_net == net:
-                    canvas.cuts("Via1", xc - VIA / 2, y - 0.3, xc + VIA / 2, y + 0.3)
-
-    # spines on Metal5 beside the rings
-    spine_x = {net: right + 2.0 + k * 3.0 for k, net in enumerate(["VNH", "VPH", "VNL", "VPL"])}
-    spine_end = max(spine_x.values()) + 2.0
-    left = -TAP - 1.0
-    buses = [("VPH", y_vph, high_bus), ("VPL", y_vpl, low_bus), ("VNH", y_vnh, high_bus),
-             ("VNL", y_vnl, low_bus)]
-    for net, y, height in buses:
-        stack(canvas, "Metal3", "Metal4", left, y - height / 2, spine_end, y + height / 2, 1.0)
-        canvas.label("Metal3", left + 1.0, y, net)
-    pieces = {"VNH": [("Metal4", y_vnh, high_bus), ("Metal3", y_vnh_top, 1.0)],
-              "VPH": [("Metal4", y_vph, high_bus), ("Metal3", y_vph_bottom, 1.0)],
-              "VNL": [("Metal4", y_vnl, low_bus), ("Metal3", p_track_y["VNL"], TRACK)],
-              "VPL": [("Metal4", y_vpl, low_bus), ("Metal3", n_track_y["VPL"], TRACK)]}
-    track(canvas, "Metal3", y_vnh_top, p_windows[2][0].left, spine_x["VNH"] + 0.5, 1.0)
-    track(canvas, "Metal3", y_vph_bottom, n_windows[2][0].left, spine_x["VPH"] + 0.5, 1.0)
-    track(canvas, "Metal3", p_track_y["VNL"], p_exits[2] - 0.3, spine_x["VNL"] + 0.5)
-    track(canvas, "Metal3", n_track_y["VPL"], n_exits[2] - 0.3, spine_x["VPL"] + 0.5)
-    for net, items in pieces.items():
-        x = spine_x[net]
-        ys = [y for _, y, _ in items]
-        canvas.box("Metal5", x - 0.5, min(ys), x + 0.5, max(ys))
-        for layer, y, height in items:
-            reach = min(height, 4.0) / 2
-            stack(canvas, layer, "Metal5", x - 0.5, y - reach, x + 0.5, y + reach)
-
-    # OUT bus and sense tracks
-    cap_x = spine_end + 3.0
-    stack(canvas, "Metal3", "Metal4", left, y_out - out_bus / 2, cap_x, y_out + out_bus / 2, 1.0)
-    canvas.label("Metal3", left + 1.0, y_out, "OUT")
-    for net, y in (("ISU", p_track_y["ISU"]), ("ISD", n_track_y["ISD"])):
-        xs = [xc for array in p_rows + n_rows for n, xc in array.stripes if n == net]
-        track(canvas, "Metal3", y, left, max(xs) + 0.3)
-        canvas.label("Metal3", left + 0.3, y, net)
-
-    # Miller capacitors in one column, OUT on the bottom plates
+    # gate lanes, nulling resistors, then the Miller capacitors in one column
+    gates = ["GPH", "GPL", "GNL", "GNH"]
+    gate_lane = {net: bus_right + 1.5 + k * 1.2 for k, net in enumerate(gates)}
+    res_x = max(gate_lane.values()) + 2.5
+    cap_x = res_x + 4.0
     pitch = 38.5
+    middle = (out_low[1] + out_high[0]) / 2
     order = ["CNH", "CNL", "CPL", "CPH"]
-    cap_y = {name: y_out + (k - 2) * pitch + 0.95 for k, name in enumerate(order)}
+    cap_y = {name: middle + (k - 2) * pitch + 0.95 for k, name in enumerate(order)}
     canvas.box("Metal4", cap_x - 0.6, cap_y["CNH"] - 0.6, cap_x + 10.0, cap_y["CPH"] + 37.1)
-    res_x = cap_x + 37.1 + 3.0
-    lane_x = {net: res_x + 4.0 + k * 1.2 for k, net in enumerate(["GPH", "GPL", "GNL", "GNH"])}
+
+    # OUT to the plates on Metal1 under the lanes; it carries the capacitor current only
+    strap_y = (out_high[0] + out_high[1]) / 2
+    strap_x = lane_x["ISU"] - 1.6
+    stack(canvas, "Metal1", "Metal3", strap_x - 0.5, strap_y - 0.5, strap_x + 0.5, strap_y + 0.5)
+    canvas.box("Metal1", strap_x - 0.5, strap_y - 0.5, cap_x + 1.5, strap_y + 0.5)
+    stack(canvas, "Metal1", "Metal4", cap_x + 0.3, strap_y - 0.5, cap_x + 1.5, strap_y + 0.5)
+
+    gate_y = {"GPH": high["tracks"]["GPH"], "GNH": high["tracks"]["GNH"],
+              "GPL": low["tracks"]["GPL"], "GNL": low["tracks"]["GNL"]}
+    exits = {**low["exits"], **high["exits"]}
     for name in order:
         w, l, _, _ = CAPACITORS[name]
         y0 = cap_y[name]
@@ -590,28 +687,27 @@ def outstage(layout):
         stack(canvas, "Metal4", "Metal5", cap_x - 0.55, y0, cap_x - 0.15, y0 + l)
 
         # top plate out on TopMetal1 at the edge away from OUT, down to the resistor
-        upper = y0 > y_out
+        upper = y0 > middle
         y_land = y0 + l - 3.0 if upper else y0 + 3.0
-        canvas.box("TopMetal1", cap_x + w - 1.0, y_land - 1.0, res_x + 1.5, y_land + 1.0)
-        canvas.box("TopMetal1", res_x - 0.5, y_land - 1.0, res_x + 1.5, y_land + 1.0)
+        canvas.box("TopMetal1", res_x - 0.5, y_land - 1.0, cap_x + 1.0, y_land + 1.0)
         stack(canvas, "Metal2", "Metal5", res_x, y_land - 0.5, res_x + 1.0, y_land + 0.5)
         canvas.cuts("TopVia1", res_x + 0.29, y_land - 0.21, res_x + 0.71, y_land + 0.21, 0.42, 0.42)
         rw, rl, gate, _ = RESISTORS["RZ" + name[1:]]
-        r_y = y_land - 4.0 if upper else y_land + 2.5
+        r_y = y_land - 2.0 - rl if upper else y_land + 2.5
         canvas.pcell("rppd", {"w": f"{rw}u", "l": f"{rl}u", "b": 0, "Calculate": "R"}, res_x, r_y)
         near, far = (r_y + rl + 0.28, r_y - 0.28) if upper else (r_y - 0.28, r_y + rl + 0.28)
         canvas.box("Metal2", res_x + 0.3, min(near, y_land), res_x + 0.7, max(near, y_land))
         stack(canvas, "Metal1", "Metal2", res_x + 0.1, near - 0.15, res_x + 0.9, near + 0.15)
 
         # gate side to its lane, the lane to the gate track
-        lane = lane_x[gate]
-        gate_y = p_track_y.get(gate, n_track_y.get(gate))
-        canvas.box("Metal1", res_x + 0.1, far - 0.15, lane + 0.3, far + 0.15)
+        lane = gate_lane[gate]
+        canvas.box("Metal1", lane - 0.3, far - 0.15, res_x + 0.9, far + 0.15)
         stack(canvas, "Metal1", "Metal2", lane - 0.3, far - 0.15, lane + 0.3, far + 0.15)
-        canvas.box("Metal2", lane - 0.3, min(far, gate_y) - 0.2, lane + 0.3, max(far, gate_y) + 0.2)
-        canvas.cuts("Via2", lane - VIA / 2, gate_y - VIA / 2, lane + VIA / 2, gate_y + VIA / 2)
-        track(canvas, "Metal3", gate_y, exits[gate] - 0.3, lane + 0.3)
-        canvas.label("Metal3", lane, gate_y, gate)
+        canvas.box("Metal2", lane - 0.3, min(far, gate_y[gate]) - 0.2, lane + 0.3,
+                   max(far, gate_y[gate]) + 0.2)
+        canvas.cuts("Via2", lane - VIA / 2, gate_y[gate] - VIA / 2, lane + VIA / 2, gate_y[gate] + VIA / 2)
+        track(canvas, "Metal3", gate_y[gate], exits[gate] - 0.3, lane + 0.3)
+        canvas.label("Metal3", lane, gate_y[gate], gate)
 
     return canvas.cell
 

@@ -25,7 +25,7 @@ N -200 420 1360 420 {lab=VNH}
 N 160 0 1950 0 {lab=OUT}
 
 T {Output devices} 280 -480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -260 0 0 {name=MPL l=0.45u w=1160u ng=58 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -260 0 0 {name=MPL l=0.45u w=1160u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 -260 0 1 {name=l1 lab=VPH}
 N 320 -260 400 -260 {lab=VPH}
 T {11.3 mA at VDS = 0.18 V
@@ -33,7 +33,7 @@ slow and hot, low rails} 340 -212 0 0 0.2 0.2 {}
 N 320 -360 320 -290 {lab=VPL}
 N -200 -260 280 -260 {lab=GPL}
 N 320 -230 320 0 {lab=OUT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 -260 0 0 {name=MPH l=0.45u w=600u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -260 0 0 {name=MPH l=0.45u w=600u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {40 mA at VDS = 0.75 V,
 slow and cold} 800 -212 0 0 0.2 0.2 {}
 N 780 -420 780 -290 {lab=VPH}
@@ -42,7 +42,7 @@ N -200 -320 620 -320 {lab=GPH}
 N 620 -320 620 -230 {lab=GPH}
 N 620 -260 740 -260 {lab=GPH}
 N 780 -230 780 0 {lab=OUT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 260 0 0 {name=MNL l=0.45u w=270u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 260 0 0 {name=MNL l=0.45u w=270u ng=200 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 260 0 1 {name=l2 lab=VNH}
 N 320 260 400 260 {lab=VNH}
 T {11.3 mA at VDS = 0.18 V
@@ -50,7 +50,7 @@ slow and hot, low rails} 340 190 0 0 0.2 0.2 {}
 N 320 290 320 360 {lab=VNL}
 N -200 260 280 260 {lab=GNL}
 N 320 0 320 230 {lab=OUT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 760 260 0 0 {name=MNH l=0.45u w=180u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 260 0 0 {name=MNH l=0.45u w=180u ng=200 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {40 mA at VDS = 0.75 V
 slow and cold, with margin} 800 190 0 0 0.2 0.2 {}
 N 780 260 780 290 {lab=VNH}
