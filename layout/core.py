@@ -446,9 +446,6 @@ def split(table, name, replica):
     for count in (first, ng - first):
         stripes = [source if k % 2 == 0 else drain for k in range(count + 1)]
         halves.append((kind, w / ng, l, [gate] * count, stripes))
-    replica_finger = single(table, replica)[1]
-    if abs(replica_finger - w / ng) > 1e-6:
-        sys.exit(f"core.py: {replica} is not one finger of {name}")
     return [halves[0], single(table, replica), halves[1]]
 
 
