@@ -180,6 +180,17 @@ def centroid(table, first, second, dummy_gate):
     return kind, w / ng, l, gates, stripes
 
 
+def mirrored(table, first, second):
+    """Two one-finger devices on a shared source, mirrored about it, with a
+    dummy of the same finger beside each, all terminals on the source."""
+    kind, w, l, ng, drain_a, gate_a, source = table[first]
+    kind_b, w_b, l_b, ng_b, drain_b, gate_b, source_b = table[second]
+    if (kind, w, l, ng, source) != (kind_b, w_b, l_b, ng_b, source_b) or ng != 1:
+        sys.exit(f"core.py: {first} and {second} are not a matched one-finger pair")
+    dummy = (kind, w, l, [source], [source, source])
+    return [dummy, (kind, w, l, [gate_a, gate_b], [drain_a, source, drain_b]), dummy]
+
+
 class Array:
     """One multi-finger PCell; every stripe is widened and carried on Metal2."""
 
@@ -321,10 +332,11 @@ def handover(layout):
     table = HANDOVER
 
     # rows, mirrors beside the pair that they feed
-    p_groups = [single(table, name) for name in ("MEN", "MB1", "MB2", "MQH", "MQL", "MTP")]
+    p_groups = [single(table, name) for name in ("MEN", "MB1", "MB2")]
+    p_groups += mirrored(table, "MQH", "MQL") + [single(table, "MTP")]
     p_groups += [centroid(table, "MHP1", "MHP2", "TP")]
     p_groups += [single(table, name) for name in ("MPH", "MPL")]
-    n_groups = [single(table, name) for name in ("MB3", "MKH", "MKL", "MTN")]
+    n_groups = [single(table, "MB3")] + mirrored(table, "MKH", "MKL") + [single(table, "MTN")]
     n_groups += [centroid(table, "MHN1", "MHN2", "TN")]
     n_groups += [single(table, name) for name in ("MNH", "MNL")]
 
