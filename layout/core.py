@@ -90,10 +90,6 @@ PITCH  = 0.80    # signal track pitch
 GATE_PITCH = 0.70
 TAP    = 1.0     # guard ring bar width
 
-# Design current density on each of Metal2 to Metal5, mA per um of width.
-# Buses of the output stage are Metal3 and Metal4 in parallel.
-DENSITY = 1.0
-
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -228,26 +224,16 @@ def place_row(canvas, groups, x, y, gap, top=False, stripe=STRIPE):
     return arrays
 
 
-def stripes_to(canvas, arrays, net, y_track, width=STRIPE, up=False, bus=0.0, depth=None):
-    """Carries every stripe of a net on Metal2 to a Metal3 track at y_track,
-    or into a bus of that height, widened clear of the fingers."""
-    reach = bus / 2 if bus else TRACK / 2
-    sign = 1 if up else -1
-    near = y_track - sign * reach
-    far = y_track + sign * reach if depth is None else near + sign * depth
+def stripes_to(canvas, arrays, net, y_track, up=False):
+    """Carries every stripe of a net on Metal2 to a Metal3 track at y_track."""
     for array in arrays:
         for stripe_net, xc in array.stripes:
             if stripe_net != net:
                 continue
             edge = array.top if up else array.bottom
-            neck = edge + sign * 0.3
-            canvas.box("Metal2", xc - STRIPE / 2, edge, xc + STRIPE / 2, neck)
-            canvas.box("Metal2", xc - width / 2, neck, xc + width / 2, far)
-            if bus:
-                canvas.cuts("Via2", xc - width / 2 + 0.05, min(near, far) + 0.1, xc + width / 2 - 0.05,
-                            max(near, far) - 0.1, VIA, 0.6)
-            else:
-                canvas.cuts("Via2", xc - VIA / 2, y_track - VIA / 2, xc + VIA / 2, y_track + VIA / 2)
+            far = y_track + (TRACK / 2 if up else -TRACK / 2)
+            canvas.box("Metal2", xc - STRIPE / 2, edge, xc + STRIPE / 2, far)
+            canvas.cuts("Via2", xc - VIA / 2, y_track - VIA / 2, xc + VIA / 2, y_track + VIA / 2)
 
 
 def gates_to(canvas, arrays, net, y_track, up=False):
@@ -285,40 +271,6 @@ def track(canvas, layer, y, x1, x2, width=TRACK):
     canvas.box(layer, x1, y - width / 2, x2, y + width / 2)
 
 
-class Spines:
-    """Metal4 columns right of the rings that join the pieces of a net."""
-
-    def __init__(self, canvas, x, nets):
-        self.canvas = canvas
-        self.x = {net: x + k * 1.5 for k, net in enumerate(nets)}
-        self.pieces = {net: [] for net in nets}
-
-    def end(self, net, fallback):
-        return self.x[net] + 0.3 if net in self.x else fallback
-
-    def reach(self, net, layer, y):
-        if net in self.pieces:
-            self.pieces[net].append((layer, y))
-
-    def draw(self):
-        for net, pieces in self.pieces.items():
-            x = self.x[net]
-            ys = [y for _, y in pieces]
-            self.canvas.box("Metal4", x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
-            for layer, y in pieces:
-                stack(self.canvas, layer, "Metal4", x - 0.3, y - 0.2, x + 0.3, y + 0.2)
-            self.canvas.label("Metal4", x, (min(ys) + max(ys)) / 2, net)
-
-
-def nets_of(arrays, kind):
-    seen = []
-    for array in arrays:
-        for net, _ in (array.gates if kind == "gate" else array.stripes):
-            if net not in seen:
-                seen.append(net)
-    return seen
-
-
 def span(arrays, net, kind="stripe"):
     xs = [x for array in arrays for n, x in (array.gates if kind == "gate" else array.stripes) if n == net]
     return min(xs) - 0.3, max(xs) + 0.3
@@ -327,9 +279,24 @@ def span(arrays, net, kind="stripe"):
 # ----------------------------------------------------------------------------
 # handover
 # ----------------------------------------------------------------------------
+# Channel tracks, each list in order away from its row. A gate track is
+# Metal1 inside the ring and leaves it on Metal2; a stripe track is Metal3.
+HANDOVER_TRACKS = {
+    "p_gate": ["ENA", "IB", "VPH", "TP", "OUT", "VSWP", "VNH"],
+    "p_down": ["IB", "BN", "YH", "YL", "TP", "XH", "XL", "SPH", "SPL"],
+    "n_up":   ["BN", "XH", "XL", "TN", "YH", "YL", "SNH", "SNL"],
+    "n_gate": ["BN", "VNH", "TN", "OUT", "VSWN", "VPH"],
+}
+
+# Metal4 lanes right of the rings, left to right. A lane lands on every
+# track of its net and, for a rail, on that rail's bus.
+HANDOVER_LANES = ["IB", "BN", "TP", "TN", "XH", "XL", "YH", "YL", "OUT", "VPH", "VNH"]
+
+
 def handover(layout):
     canvas = Canvas(layout, "handover")
     table = HANDOVER
+    tracks = HANDOVER_TRACKS
 
     # rows, mirrors beside the pair that they feed
     p_groups = [single(table, name) for name in ("MEN", "MB1", "MB2")]
@@ -342,37 +309,34 @@ def handover(layout):
 
     # pMOS row, gate channel below it, inside its ring
     p_row = place_row(canvas, p_groups, 0.0, 0.0, 1.0)
-    p_gates = nets_of(p_row, "gate")
-    p_down = [net for net in nets_of(p_row, "stripe") if net != "VPH"]
-    p_gate_y = {net: -1.0 - k * GATE_PITCH for k, net in enumerate(p_gates)}
+    p_gate_y = {net: -1.0 - k * GATE_PITCH for k, net in enumerate(tracks["p_gate"])}
     p_inner = (min(p_gate_y.values()) - 0.8, max(a.top for a in p_row) + 1.0)
 
     # middle channel, pMOS tracks above nMOS tracks
     y = p_inner[0] - TAP - 1.2
-    p_track_y = {}
-    for net in p_down:
-        p_track_y[net] = y
-        y -= PITCH
-    y -= 0.4
-    n_up = []
-    for group in n_groups:
-        n_up += [net for net in group[4] if net != "VNH" and net not in n_up]
-    n_track_y = {}
-    for net in n_up:
-        n_track_y[net] = y
-        y -= PITCH
+    p_track_y = {net: y - k * PITCH for k, net in enumerate(tracks["p_down"])}
+    y = min(p_track_y.values()) - PITCH - 0.4
+    n_track_y = {net: y - k * PITCH for k, net in enumerate(tracks["n_up"])}
 
     # nMOS row, gate channel above it, inside its ring
-    n_gate_nets = []
-    for group in n_groups:
-        n_gate_nets += [net for net in group[3] if net not in n_gate_nets]
-    n_inner_top = y + PITCH - 1.2 - TAP
-    n_gate_y = {net: n_inner_top - 0.8 - k * GATE_PITCH for k, net in enumerate(n_gate_nets)}
+    n_inner_top = min(n_track_y.values()) - 1.2 - TAP
+    n_gate_y = {net: n_inner_top - 0.8 - k * GATE_PITCH for k, net in enumerate(tracks["n_gate"])}
     n_top = min(n_gate_y.values()) - 1.0
     n_row = place_row(canvas, n_groups, 0.0, n_top, 1.0, top=True)
     n_bottom = min(array.bottom for array in n_row)
     n_inner_bottom = n_bottom - 1.0
     right = max(array.right for array in p_row + n_row) + 3.0
+
+    # the track lists must hold exactly the nets that the rows draw
+    for name, row, kind, rail in (("p_gate", p_row, "gate", None), ("p_down", p_row, "stripe", "VPH"),
+                                  ("n_up", n_row, "stripe", "VNH"), ("n_gate", n_row, "gate", None)):
+        drawn = {net for array in row
+                 for net, _ in (array.gates if kind == "gate" else array.stripes) if net != rail}
+        if drawn != set(tracks[name]):
+            sys.exit(f"core.py: channel {name} lists {sorted(tracks[name])}, the row draws {sorted(drawn)}")
+    for net in {net for names in tracks.values() for net in names}:
+        if sum(names.count(net) for names in tracks.values()) > 1 and net not in HANDOVER_LANES:
+            sys.exit(f"core.py: {net} is in more than one channel but has no lane")
 
     # guard rings
     ring(canvas, "p", -1.5, p_inner[0], right, p_inner[1])
@@ -381,24 +345,20 @@ def handover(layout):
                max(a.top for a in p_row) + 0.7)
     canvas.box("ThickGateOx", -0.7, n_bottom - 0.7, max(a.right for a in n_row) + 0.7, n_top + 0.7)
 
-    # nets that appear in more than one channel meet on spines
-    pieces = {}
-    for net in p_gates:
-        pieces.setdefault(net, []).append(("Metal2", p_gate_y[net]))
-    for net in n_gate_nets:
-        pieces.setdefault(net, []).append(("Metal2", n_gate_y[net]))
-    for net in p_track_y:
-        pieces.setdefault(net, []).append(("Metal3", p_track_y[net]))
-    for net in n_track_y:
-        pieces.setdefault(net, []).append(("Metal3", n_track_y[net]))
-    top_y = p_inner[1] + TAP + 1.2
-    bottom_y = n_inner_bottom - TAP - 1.2
-    pieces["VPH"].append(("Metal3", top_y))
-    pieces["VNH"].append(("Metal3", bottom_y))
-    spines = Spines(canvas, right + TAP + 2.0, [net for net, p in pieces.items() if len(p) > 1])
-    for net, items in pieces.items():
-        for layer, y in items:
-            spines.reach(net, layer, y)
+    lane_x = {net: right + TAP + 2.0 + k * 1.5 for k, net in enumerate(HANDOVER_LANES)}
+    landings = {net: [] for net in HANDOVER_LANES}
+
+    def land(net, layer, y, x_start):
+        """A track from x_start to its lane, or a labelled pin where it has none."""
+        if net in lane_x:
+            x = lane_x[net]
+            track(canvas, layer, y, x_start, x + 0.3, 0.3 if layer == "Metal2" else TRACK)
+            stack(canvas, layer, "Metal4", x - 0.3, y - 0.2, x + 0.3, y + 0.2)
+            landings[net].append(y)
+        else:
+            end = right + TAP + 1.0
+            track(canvas, layer, y, x_start, end, 0.3 if layer == "Metal2" else TRACK)
+            canvas.label(layer, end - 0.2, y, net)
 
     # gates: poly to Metal1 tracks, out of the ring on Metal2
     exit_x = right - 1.0
@@ -407,23 +367,22 @@ def handover(layout):
             gates_to(canvas, row, net, y, up)
             track(canvas, "Metal1", y, span(row, net, "gate")[0], exit_x + 0.3, 0.3)
             stack(canvas, "Metal1", "Metal2", exit_x - 0.3, y - 0.15, exit_x + 0.3, y + 0.15)
-            end = spines.end(net, right + TAP + 1.0)
-            track(canvas, "Metal2", y, exit_x, end, 0.3)
-            if net not in spines.x:
-                canvas.label("Metal2", end - 0.2, y, net)
+            land(net, "Metal2", y, exit_x)
 
-    # sources and drains to their tracks
+    # sources and drains to their Metal3 tracks
     for row, track_y, up in ((p_row, p_track_y, False), (n_row, n_track_y, True)):
         for net, y in track_y.items():
             stripes_to(canvas, row, net, y, up=up)
-            start, stop = span(row, net)
-            track(canvas, "Metal3", y, start, spines.end(net, stop))
-            if net not in spines.x:
-                canvas.label("Metal3", start + 0.2, y, net)
-    stripes_to(canvas, p_row, "VPH", top_y, up=True)
-    track(canvas, "Metal3", top_y, span(p_row, "VPH")[0], spines.end("VPH", 0), 1.0)
-    stripes_to(canvas, n_row, "VNH", bottom_y)
-    track(canvas, "Metal3", bottom_y, span(n_row, "VNH")[0], spines.end("VNH", 0), 1.0)
+            land(net, "Metal3", y, span(row, net)[0])
+
+    # rail buses above and below the rings
+    top_y = p_inner[1] + TAP + 1.2
+    bottom_y = n_inner_bottom - TAP - 1.2
+    for row, net, y, up in ((p_row, "VPH", top_y, True), (n_row, "VNH", bottom_y, False)):
+        stripes_to(canvas, row, net, y, up=up)
+        track(canvas, "Metal3", y, span(row, net)[0], lane_x[net] + 0.3, 1.0)
+        stack(canvas, "Metal3", "Metal4", lane_x[net] - 0.3, y - 0.2, lane_x[net] + 0.3, y + 0.2)
+        landings[net].append(y)
 
     # rings tied where the rail stripes cross them
     for row, net, y in ((p_row, "VPH", p_inner[1] + TAP / 2), (n_row, "VNH", n_inner_bottom - TAP / 2)):
@@ -432,7 +391,11 @@ def handover(layout):
                 if stripe_net == net:
                     canvas.cuts("Via1", xc - VIA / 2, y - 0.3, xc + VIA / 2, y + 0.3)
 
-    spines.draw()
+    # lanes
+    for net, x in lane_x.items():
+        ys = landings[net]
+        canvas.box("Metal4", x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
+        canvas.label("Metal4", x, (min(ys) + max(ys)) / 2, net)
     return canvas.cell
 
 
