@@ -29,13 +29,17 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 -260 0 0 {name=MPL l=0.45u w=1160u ng=200 m=1
 C {devices/lab_pin.sym} 400 -260 0 1 {name=l1 lab=VPH}
 N 320 -260 400 -260 {lab=VPH}
 T {11.3 mA at VDS = 0.18 V
-slow and hot, low rails} 340 -212 0 0 0.2 0.2 {}
+slow and hot, low rails;
+200 fingers, each the
+width of its replica} 340 -212 0 0 0.2 0.2 {}
 N 320 -360 320 -290 {lab=VPL}
 N -200 -260 280 -260 {lab=GPL}
 N 320 -230 320 0 {lab=OUT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -260 0 0 {name=MPH l=0.45u w=600u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {40 mA at VDS = 0.75 V,
-slow and cold} 800 -212 0 0 0.2 0.2 {}
+slow and cold;
+200 fingers, each the
+width of its replica} 800 -212 0 0 0.2 0.2 {}
 N 780 -420 780 -290 {lab=VPH}
 N 780 -290 780 -260 {lab=VPH}
 N -200 -320 620 -320 {lab=GPH}
@@ -46,13 +50,17 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 300 260 0 0 {name=MNL l=0.45u w=270u ng=200 m=1 m
 C {devices/lab_pin.sym} 400 260 0 1 {name=l2 lab=VNH}
 N 320 260 400 260 {lab=VNH}
 T {11.3 mA at VDS = 0.18 V
-slow and hot, low rails} 340 190 0 0 0.2 0.2 {}
+slow and hot, low rails;
+200 fingers, each the
+width of its replica} 340 190 0 0 0.2 0.2 {}
 N 320 290 320 360 {lab=VNL}
 N -200 260 280 260 {lab=GNL}
 N 320 0 320 230 {lab=OUT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 260 0 0 {name=MNH l=0.45u w=180u ng=200 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {40 mA at VDS = 0.75 V
-slow and cold, with margin} 800 190 0 0 0.2 0.2 {}
+slow and cold, with margin;
+200 fingers, each the
+width of its replica} 800 190 0 0 0.2 0.2 {}
 N 780 260 780 290 {lab=VNH}
 N 780 290 780 420 {lab=VNH}
 N -200 320 620 320 {lab=GNH}
