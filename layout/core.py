@@ -52,6 +52,10 @@ OUTSTAGE = {
 }
 
 # name: w, l (um), first and second node
+# The kit rates rppd for current only (1.2 mA/um, Process Specification 2.8)
+# and its model card sets no vmax. On the substrate body these see at most
+# VPH - VNH to an end: 2.70 V at the operating point and 2.89 V peak with
+# 10 ns rail-to-rail gate edges into 16 ohm (ss, 85 C, low rails).
 RESISTORS = {
     "RZPL": (1.0, 1.7, "GPL", "ZPL"),
     "RZPH": (1.0, 1.7, "GPH", "ZPH"),
