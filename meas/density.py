@@ -12,8 +12,8 @@ from meas.report import MeasureError
 # ----------------------------------------------------------------------------
 # Kit limits
 # ----------------------------------------------------------------------------
-# DC current density from the kit's technology LEF (sg13g2_tech.lef), in mA
-# per um of width for metals and mA per cut for vias. Cont has no figure there.
+# DC current density from the kit's technology LEF, in mA per um of width for
+# metals and mA per cut for vias. Cont has no figure there, so it is not checked.
 METALS = [
     ("Metal1",    (8, 0),   1.0),
     ("Metal2",    (10, 0),  2.0),
@@ -29,6 +29,7 @@ CUTS = [
     ("Via4",    (66, 0),  0.4),
     ("TopVia1", (125, 0), 1.4),
 ]
+CUT_NAMES = {name for name, _, _ in CUTS}
 ACTIV   = (1, 0)
 GATPOLY = (5, 0)
 CONT    = (6, 0)
@@ -50,7 +51,7 @@ class Section:
 
     def describe(self):
         x, y = self.where
-        unit = "cuts" if self.layer in dict((name, 0) for name, _, _ in CUTS) else "um"
+        unit = "cuts" if self.layer in CUT_NAMES else "um"
         return (f"{self.net} {self.layer} at ({x:.2f}, {y:.2f}): {self.size:g} {unit}, "
                 f"{self.current_ma:.3g} mA of {self.allowed_ma:.3g} mA")
 
@@ -191,7 +192,6 @@ class Locator:
 def finger_currents(tracer, devices, out_net):
     """Current of one finger for each gate net of an output device: its peak
     over the fingers whose drain is the output."""
-    out_name = out_net
     fingers = [(channel, tracer.net_at(tracer.poly, channel.bbox().center()))
                for channel in tracer.channels.each_merged()]
     diffusion = tracer.diffusion
@@ -201,11 +201,11 @@ def finger_currents(tracer, devices, out_net):
             continue
         sides = diffusion.interacting(kdb.Region(channel).sized(1))
         nets = {tracer.net_at(tracer.diffusion, side.bbox().center()) for side in sides.each()}
-        if out_name in nets:
+        if out_net in nets:
             counts[gate] += 1
     missing = [gate for gate, count in counts.items() if count == 0]
     if missing:
-        raise MeasureError(f"no finger of {', '.join(missing)} drives {out_name}")
+        raise MeasureError(f"no finger of {', '.join(missing)} drives {out_net}")
     per_finger = {gate: devices[gate] / counts[gate] for gate in devices}
     return fingers, per_finger, counts
 
