@@ -640,11 +640,12 @@ def outstage(layout):
     gate_lane = {net: bus_right + 1.5 + k * 1.2 for k, net in enumerate(gates)}
     res_x = max(gate_lane.values()) + 2.5
     cap_x = res_x + 4.0
-    pitch = 38.5
+    pitch = max(l for _, l, _, _ in CAPACITORS.values()) + 2.0
     middle = (out_low[1] + out_high[0]) / 2
     order = ["CNH", "CNL", "CPL", "CPH"]
     cap_y = {name: middle + (k - 2) * pitch + 0.95 for k, name in enumerate(order)}
-    canvas.box("Metal4", cap_x - 0.6, cap_y["CNH"] - 0.6, cap_x + 10.0, cap_y["CPH"] + 37.1)
+    canvas.box("Metal4", cap_x - 0.6, cap_y["CNH"] - 0.6, cap_x + 10.0,
+               cap_y["CPH"] + CAPACITORS["CPH"][1] + 0.6)
 
     # OUT to the plates on Metal1 under the lanes; it carries the capacitor current only
     strap_y = (out_high[0] + out_high[1]) / 2
