@@ -445,15 +445,15 @@ def windows(canvas, groups, y, top, stripe):
 def to_bus(canvas, arrays, net, bus, up):
     """Each stripe of a net on Metal2 into a bus (y range), Via2 in the overlap."""
     low, high = bus
-    near, far = (low, low + OVERLAP) if up else (high - OVERLAP, high)
+    inside = (low, low + OVERLAP) if up else (high - OVERLAP, high)
     for array in arrays:
         edge = array.top if up else array.bottom
         for stripe_net, xc in array.stripes:
             if stripe_net != net:
                 continue
             half = array.stripe / 2
-            canvas.box("Metal2", xc - half, edge, xc + half, far if up else near)
-            canvas.cuts("Via2", xc - half + 0.05, near + 0.1, xc + half - 0.05, far - 0.1)
+            canvas.box("Metal2", xc - half, edge, xc + half, inside[1] if up else inside[0])
+            canvas.cuts("Via2", xc - half + 0.05, inside[0] + 0.1, xc + half - 0.05, inside[1] - 0.1)
 
 
 def to_track(canvas, arrays, net, y_track, up):
