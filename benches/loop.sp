@@ -17,7 +17,7 @@
 * The probe at OUT breaks only the path through Rf. The loop that closes
 * through CM1 around stage 2 and the output devices stays closed there, and
 * with 1 nF on OUT it rang at 5 MHz while the probe at OUT read 71 deg. The
-* second probe (vcm1 and icm1 inside amp) breaks that loop.
+* second probe (vcm1 and icm1 in amp_probed below) breaks that loop.
 *
 * With fullscale = +1 or -1 a slow ramp of IN first finds where OUT clips,
 * and the hold point is set to 90 % of that level, so the high stage carries
@@ -60,11 +60,31 @@ vmute   MUTE    0  {-vdd}
 vmuteb  MUTE_B  0  {vdd}
 
 * ----------------------------------------------------------------------------
+* Amplifier of spice/amp.spice with a probe in the CM1 path
+* ----------------------------------------------------------------------------
+* The probe stays at 0 V and 0 A except where the control block drives it.
+.subckt amp_probed SUM OUT AGND VPH VNH VPL VNL IB_S1 IB_DRV IB_HO ENA ENA_B DRV DRV_B
+xstage1   SUM AGND V1 IB_S1 ENA VPH VNH                        stage1
+xdriver   V1 GPLD GPHD GNLD GNHD SPL SPH SNL SNH ISU ISD IB_DRV
++         ENA ENA_B DRV DRV_B OUT VPL VNL VPH VNH              driver
+xout      GPL GPH GNL GNH OUT ISU ISD VPH VNH VPL VNL          outstage
+xhandover OUT VSWP VSWN SPL SPH SNL SNH IB_HO ENA VPH VNH      handover
+xvswitch  VSWP VSWN VPL VNL AGND VNH VPH ENA ENA_B             vswitch
+xcm1      CM1T V1 cap_cmim w=148.3e-6 l=148.3e-6 m=1
+vcm1      CM1T OUT 0
+icm1      0    OUT 0
+xwgpl     GPLD GPL VNH                                         amp_wire_gate
+xwgph     GPHD GPH VNH                                         amp_wire_gate
+xwgnl     GNLD GNL VNH                                         amp_wire_gate
+xwgnh     GNHD GNH VNH                                         amp_wire_gate
+.ends amp_probed
+
+* ----------------------------------------------------------------------------
 * Analog path of the channel, unmuted, code 32
 * ----------------------------------------------------------------------------
 xbias   ENA ENA_B IB_S1 IB_DRV IB_HO IB_CMP IB_DAC VPH VNH 0           bias
 xamp    SUM_A OUT_A 0 VPH VNH VPL VNL IB_S1 IB_DRV IB_HO ENA ENA_B
-+       ENA ENA_B                                                     amp
++       ENA ENA_B                                                     amp_probed
 xfb     IN SUM FB 0 MUTE MUTE_B VPH VNH                               fbnet
 xdac    SUM VPH VNH VNH VNH VNH VNH VNH VPH VPH VPH VPH VPH
 +       MUTE MUTE_B IB_DAC VPH VNH 0                                  trimdac

@@ -20,7 +20,7 @@ PNG = os.path.join(ROOT, "doc", "core_layout.png")
 HANDOVER = {
     "MB1":  ("p",  8.0, 4.0,  1, "IB",  "IB",   "VPH"),
     "MEN":  ("p",  1.0, 0.45, 1, "IB",  "ENA",  "VPH"),
-    "MTP":  ("p", 48.0, 4.0,  6, "TP",  "IB",   "VPH"),
+    "MTP":  ("p", 8.0,  4.0,  1, "TP",  "IB",   "VPH"),
     "MHP1": ("p", 80.0, 1.0,  4, "XH",  "OUT",  "TP"),
     "MHP2": ("p", 80.0, 1.0,  4, "XL",  "VSWP", "TP"),
     "MKH":  ("n",  3.2, 8.0,  1, "XH",  "BN",   "VNH"),
@@ -29,7 +29,7 @@ HANDOVER = {
     "MPL":  ("p",  8.0, 2.0,  1, "SPL", "VNH",  "XL"),
     "MB2":  ("p",  8.0, 4.0,  1, "BN",  "IB",   "VPH"),
     "MB3":  ("n",  4.0, 8.0,  1, "BN",  "BN",   "VNH"),
-    "MTN":  ("n", 24.0, 8.0,  6, "TN",  "BN",   "VNH"),
+    "MTN":  ("n", 4.0,  8.0,  1, "TN",  "BN",   "VNH"),
     "MHN1": ("n", 80.0, 1.0,  4, "YH",  "OUT",  "TN"),
     "MHN2": ("n", 80.0, 1.0,  4, "YL",  "VSWN", "TN"),
     "MQH":  ("p",  6.4, 4.0,  1, "YH",  "IB",   "VPH"),
@@ -57,18 +57,18 @@ OUTSTAGE = {
 # VPH - VNH to an end: 2.70 V at the operating point and 2.89 V peak with
 # 10 ns rail-to-rail gate edges into 16 ohm (ss, 85 C, low rails).
 RESISTORS = {
-    "RZPL": (1.0, 1.7, "GPL", "ZPL"),
-    "RZPH": (1.0, 1.7, "GPH", "ZPH"),
-    "RZNL": (1.0, 1.7, "GNL", "ZNL"),
-    "RZNH": (1.0, 1.7, "GNH", "ZNH"),
+    "RZPL": (1.0, 38.0, "GPL", "ZPL"),
+    "RZPH": (1.0, 38.0, "GPH", "ZPH"),
+    "RZNL": (1.0, 38.0, "GNL", "ZNL"),
+    "RZNH": (1.0, 38.0, "GNH", "ZNH"),
 }
 
 # name: w, l (um), top plate, bottom plate
 CAPACITORS = {
-    "CPL": (36.5, 36.5, "ZPL", "OUT"),
-    "CPH": (36.5, 36.5, "ZPH", "OUT"),
-    "CNL": (36.5, 36.5, "ZNL", "OUT"),
-    "CNH": (36.5, 36.5, "ZNH", "OUT"),
+    "CPL": (67.3, 67.3, "ZPL", "OUT"),
+    "CPH": (67.3, 67.3, "ZPH", "OUT"),
+    "CNL": (67.3, 67.3, "ZNL", "OUT"),
+    "CNH": (67.3, 67.3, "ZNH", "OUT"),
 }
 
 # ----------------------------------------------------------------------------

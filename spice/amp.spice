@@ -28,12 +28,7 @@ xvswitch  VSWP VSWN VPL VNL AGND VNH VPH ENA ENA_B         vswitch
 * 33 pF: 20 pF left 58 deg into 16 ohm at typical. The 6.8 pF inner Miller
 * capacitors that keep the loop through CM1 stable into 1 nF lower the second
 * pole, and 33 pF holds the 16 ohm margin above 55 deg again.
-xcm1      CM1T V1 cap_cmim w=148.3e-6 l=148.3e-6 m=1
-
-* Probe of the loop that closes through CM1 around stage 2 and the output
-* devices. It stays at 0 V and 0 A except in the loop bench, which drives it.
-vcm1      CM1T OUT 0
-icm1      0    OUT 0
+xcm1      OUT V1 cap_cmim w=148.3e-6 l=148.3e-6 m=1
 
 * ----------------------------------------------------------------------------
 * Wire estimates

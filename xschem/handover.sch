@@ -41,8 +41,8 @@ N 280 -270 280 -340 {lab=IB}
 N 220 -340 340 -340 {lab=IB}
 
 T {High-side pair} 340 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 -340 0 0 {name=MTP l=4u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {IHO 30 uA} 400 -295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 -340 0 0 {name=MTP l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {IHO 5 uA} 400 -295 0 0 0.2 0.2 {}
 N 380 -440 380 -370 {lab=VPH}
 N 380 -370 380 -340 {lab=VPH}
 N 380 -310 380 -180 {lab=TP}
@@ -124,8 +124,8 @@ N 1000 330 1000 440 {lab=VNH}
 N 1040 300 1220 300 {lab=BN}
 N 1000 240 1100 240 {lab=BN}
 N 1100 240 1100 300 {lab=BN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 300 0 0 {name=MTN l=8u w=24u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {IHO 30 uA} 1320 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 300 0 0 {name=MTN l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IHO 5 uA} 1320 300 0 0 0.2 0.2 {}
 N 1260 300 1260 330 {lab=VNH}
 N 1260 330 1260 440 {lab=VNH}
 N 1260 200 1260 270 {lab=TN}
