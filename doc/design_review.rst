@@ -275,3 +275,188 @@ reading of the repairs for F1 and F2 is entered as G1 to G4.
      - minor
      - The low devices grew to 1160 um (pMOS) and 270 um (nMOS).
      - row ``low_stage_drive`` of the drawn core, corner ss_hot
+
+4. Review of the drawn core and the release
+-------------------------------------------
+
+The release with its drawn output core, model, sequencer checks, flow and
+planted faults was read as layout, extracted netlists, sheets, benches and
+model, and run outside CI. Every specification row that was run met its
+limit. The findings below are what failed or what no row saw. The plan's
+amendments were reviewed once more, and those findings are entered as V1 to
+V5. Cases marked *open* are not repaired yet and stand in
+``signoff/pending`` where a row or part covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - D1
+     - Each output finger left through a 0.29 um Metal2 neck. At 60 mA the
+       high nMOS neck carried 17 times the 2 mA/um of the technology LEF
+       (high pMOS 6.9, low nMOS 5.7, low pMOS 1.8 times).
+     - serious
+     - Each output device is drawn in 200 fingers on 0.5 um Metal2 stripes
+       without necks, into Metal3 to Metal5 buses 13 um high, every section
+       and via array sized for 75 mA.
+     - bench ``core_density`` and row ``output_density`` (at most 1) of
+       the core configuration
+   * - D2
+     - A clip at ff_hot was followed by a 3.1 MHz oscillation growing to
+       69 mV peak to peak for 50 us; at ss_cold 2.6 MHz rang for 12 us.
+     - serious
+     - The class-AB pull-up sense loop had about 26 deg with the high stage
+       at -0.9 V into 32 ohm at ff_hot, and V1 wound to VNH in a positive
+       clip. The gate nodes carry fixed currents from the bias, so the
+       class-AB gain no longer scales with the handover current, and a
+       catch holds V1 two VSG below VPH.
+     - rows ``clip_recovery``, ``clip_ringing``,
+       ``phase_margin_full_32ohm`` and ``phase_margin_full_16ohm``
+   * - D3
+     - The thd, clip, trim and model decks put 100 fF on every node and the
+       comparator deck 10 fF, so THD+N was the same to 0.001 dB with the
+       core extracted or schematic.
+     - serious
+     - lsup holds both states through 0.5/0.6 um pull-ups against 12 um
+       pull-downs, and no deck adds node capacitance. The remaining
+       "timestep too small" stops name nodes at rest; the decks use step
+       limits, and the trim and comparator benches run a stopped deck again
+       under another solver.
+     - THD+N rows, extracted and schematic figures in the README
+   * - D4
+     - The model's THD at 10 kHz and 20 kHz is 13 to 19 dB better than the
+       transistors', because its handover has no dynamics.
+     - serious
+     - *open*
+     - model rows at 10 kHz, pending
+   * - D5
+     - Six benches give a figure on a broken circuit.
+     - serious
+     - The clip bench gives no recovery figure without a clip. The other
+       benches are *open*.
+     - pending
+   * - D17
+     - With 1 nF on OUT the channel oscillated at 4.5 to 6 MHz while the
+       loop bench read 71 deg at OUT.
+     - serious
+     - The ringing loop closes through CM1 around stage 2 and the output
+       devices (-8 deg at 1 nF): the output pole gm3/CL fell below its
+       crossover gm2/CM2. The inner Miller capacitors are 6.8 pF with
+       9.8 kohm lead resistors and CM1 is 33 pF. The loop bench breaks
+       that loop with a second probe and judges the closed-loop step by
+       overshoot and the ratio of successive ringing peaks.
+     - rows ``phase_margin_inner``, ``step_ringing_1nf`` and
+       ``step_overshoot_1nf``
+   * - D6
+     - The stereo crosstalk is a divider's arithmetic.
+     - minor
+     - *open*
+     - stereo make target
+   * - D7
+     - The idle-reference fault was not caught: the model bench stopped at
+       ff_hot on the faulted loop.
+     - minor
+     - The bench prints the idle power first and returns normally after a
+       failed fit.
+     - fault ``driver_idle_reference``, caught at every corner (2.6 to
+       57 mW)
+   * - D8
+     - The handover was routed by a small channel router.
+     - minor
+     - Explicit track and lane tables in ``layout/core.py``.
+     - reading, LVS
+   * - D9
+     - Handover loads side by side without dummies; replicas of narrow
+       single fingers beside their arrays.
+     - minor
+     - Each load pair is mirrored about a shared source with a dummy on
+       each side. Each replica is one finger of its device's own finger
+       width, centred between two halves of 100 fingers.
+     - LVS, rows of the core configuration
+   * - D10
+     - The driver and comparator sheets cannot be followed.
+     - minor
+     - *open*
+     - pending
+   * - D11
+     - Bench fidelity of enable, trim and loop.
+     - minor
+     - *open*
+     - pending
+   * - D12
+     - 192 over-voltage warnings of the rppd X115 in the thd deck at slow
+       and hot with low rails.
+     - minor
+     - Not a fault. The kit rates rppd by current only (1.2 mA/um), and
+       its model card sets no vmax. The nulling resistor sees 2.70 V to its
+       body in the operating point and 2.89 V in a rail-to-rail gate
+       transient; the warnings come from unconverged Newton iterations
+       before the operating point and none from the transient.
+     - one run at ss, 85 C, low rails
+   * - D13
+     - EN falling at a tone peak steps the load to zero within 6 ns.
+     - minor
+     - *open*
+     - datasheet, pending
+   * - D14
+     - The system bench resamples and misses an 80 ns spike.
+     - minor
+     - *open*
+     - pending
+   * - D15
+     - The power-down draw is averaged just after the rails ramp.
+     - minor
+     - *open*
+     - pending
+   * - D16
+     - Low rails before high rails draw 2.43 mA from VPL.
+     - minor
+     - *open*
+     - datasheet, pending
+   * - D18
+     - VPH is rejected by only 69 dB at 217 Hz.
+     - minor
+     - *open*
+     - datasheet, pending
+   * - V1
+     - The second harmonic at 10 mW comes from the mute switches, whose
+       on-resistance moved 130 to 143 ohm at ss_cold, not from the rppd.
+     - serious
+     - Switches three times wider (120/0.45 nMOS, 240/0.45 pMOS). THD+N at
+       10 mW into 32 ohm at ss_cold went from -78.7 to -95.3 dB; the model's
+       gain-network coefficient is described as the switches'.
+     - THD+N rows and the stretch row
+   * - V2
+     - Hold points at full current cannot be reached at ss_cold.
+     - minor
+     - The loop bench ramps IN to find the clip level and holds at 90 % of
+       it, printing both.
+     - rows ``phase_margin_full_32ohm`` and ``phase_margin_full_16ohm``
+   * - V3
+     - The peak output current reaches 71 mA; the 16 ohm ramp stopped below
+       the ff_hot clip.
+     - minor
+     - Metal sized for 75 mA; the 16 ohm ramp goes to +/-1.3 V.
+     - ``core_density``, clip bench
+   * - V4
+     - An ordered shutdown neither fits the sequencer nor removes the click.
+     - minor
+     - *open* (datasheet statement)
+     - pending
+   * - V5
+     - The handover current leaves no margin at 20 kHz by equation 36 of
+       the thesis.
+     - minor
+     - The premise did not hold. With the gate-node currents fixed, THD at
+       20 kHz and 10 mW into 32 ohm (tt, schematic, 2 pF inner Miller
+       capacitors) was -67.3 dB at IHO = 10 uA, -61.1 dB at 20 uA and
+       -56.2 dB at 30 uA, and -79.9 dB at 5 uA (-77.7 dB at ss_cold): a
+       larger tail turns the incoming low device on faster than the
+       outgoing high device turns off, and the overlap steps OUT backwards
+       by up to 13 mV. IHO is 5 uA.
+     - row ``thd_20khz_10mw_32ohm``

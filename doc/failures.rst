@@ -152,7 +152,47 @@ Clip bench stopping at the negative clip
    node. A 10 fF capacitor on every node (``cshunt``) let the run finish on
    the schematic. With the extracted core it stopped again, at 0.49 ms at tt
    and 0.40 ms at ff_hot, and the deck now runs KLU, which passes every
-   corner.
+   corner. Without the shunt, the tone and the 16 ohm ramp both run KLU with
+   a 50 ns step limit, which also resolves a ringing of a few MHz.
+
+Gate-drive currents scaled with the handover current
+   Raising IHO to 30 uA with every gate-node source and sink tripled to stay
+   above it tripled gm2 and the class-AB gain: the loop through CM1 fell to
+   -25 deg (a 645 mV limit cycle) and the class-AB sense loop to 11 deg.
+   The gate nodes now carry fixed 25 uA sources and sinks from the bias
+   beside 19 uA class-AB sources.
+
+Loop through CM1 ringing with 1 nF on OUT
+   With 1 nF the output pole gm3/CL fell below the crossover gm2/CM2 of the
+   loop that closes through CM1 around stage 2 and the output devices
+   (-8 deg, 5.06 MHz, 28 mV peak to peak). The inner Miller capacitors are
+   6.8 pF with 9.8 kohm lead resistors, and CM1 is 33 pF to keep the
+   16 ohm margin above 55 deg.
+
+V1 wound to VNH in a positive clip
+   In a positive clip V1 went to -1.43 V and the class-AB output LB to
+   1.0 V, and recovery took 14 to 23 us. A catch two VSG below VPH holds V1
+   at -0.54 V and cut one recovery from 14.4 to 10.7 us.
+
+DC sweep past -VSW
+   The loop bench's DC sweep to the clip level found no operating point
+   past -VSW, in 50 mV steps or started from the clipped end. A 200 us ramp
+   of IN finds the clip level instead.
+
+Handover glitches that grow with IHO
+   At 20 kHz and 10 mW into 32 ohm, THD was -67.3, -61.1 and -56.2 dB at
+   IHO = 10, 20 and 30 uA (tt, schematic, 2 pF inner Miller). A larger tail
+   turns the incoming low device on faster than the outgoing high device
+   turns off, and the overlap steps OUT backwards by up to 13 mV. At 5 uA
+   THD was -79.9 dB (-77.7 dB at ss_cold), so the slew limit of equation 36
+   of the thesis does not bind there, and IHO is 5 uA.
+
+Offset step after a clip (open)
+   At tt and ss_cold the output offset moves by about +/-2.7 mV after a
+   negative clip and keeps it until the next clip, so OUT is not within 1 %
+   of -IN at the end of the clip bench's window. The static operating point
+   is unique and lies between the two states; the DAC, the level shifters
+   and self-heating of the rppd were ruled out. The cause is not found.
 
 2. Bias, trim DAC and comparator
 --------------------------------
@@ -188,8 +228,9 @@ DC trim search failing to converge
    to a wrong solution, and a transient paused to alter a source failed to
    resume at ss_cold. The search runs as one transient, with bench
    sample-and-hold elements that read the comparator's latched output (CMP,
-   after lsdown) as the sequencer's flip-flops would, and a 100 fF shunt on
-   every node stops stalls at the enable and MUTE edges.
+   after lsdown) as the sequencer's flip-flops would. A 100 fF shunt on
+   every node once stopped stalls at the enable and MUTE edges; it is gone,
+   and a transient that stops is run again under KLU (meas/rerun.py).
 
 Trim DAC weights built from m= copies
    The kit draws one mismatch per instance. It scales the threshold and
@@ -270,6 +311,25 @@ Clip and THD transients stopping at the D5 level shifter
    within 0.1 dB, but the clip tone at X7 now stops at 0.74 ms at the same
    level shifter. Its X node is held high only by a 0.3/3 um pull-up; the
    cause was not found, and X7 stays a listed miss in doc/crossings.rst.
+   lsup now holds both nodes through 0.5/0.6 um pull-ups against 12 um
+   pull-downs (51 uA of pull-up at ss_cold), and no deck adds node
+   capacitance, but the stops still name nodes of the D5 level shifter at
+   rest. With the D5 level shifter replaced by ideal sources the THD stop
+   at X7 went away, and a 0.1 us step limit lets it through.
+
+Trim sample cost
+   A trim sample took about two minutes of CPU. Most time points fall on
+   the edges, so shorter settled stretches save little: with DRIVE 10 us
+   after ENA, 2.5 us a bit and 3 us a state the transient ends at 63 us in
+   place of 132 us, and a sample takes 85 to 115 s. The first read waits
+   until 36 us, because the DAC reference slews for about 27 us after ENA
+   at ss_cold.
+
+Comparator search stopping at the clock edge
+   Without the 10 fF shunt, one mismatch sample in 30 at ff_hot stopped at
+   the clock edge on a bias node at rest, and the stopped sample moved with
+   the solver (default, KLU, a 2 ns step limit). The comparator bench runs
+   a stopped search again under the next solver.
 
 d_cosim outputs before the first event
    d_cosim holds its outputs at 0 until the first input event (the first
