@@ -10,8 +10,8 @@
 * the sequencer's flip-flops: each reads CMP in the 50 ns before its clock
 * edge, and the bit pins and CMPCLK move along 5 ns ramps from that edge.
 *   ENA at 6 us, DRIVE at 16 us
-*   state 0          code 32, unmuted, raw offset read over 35.5 to 36 us
-*   t0 = 36 us       MUTE rises, trial of bit 5 (code 32)
+*   state 0          code 32, unmuted, raw offset read over 49.5 to 50 us
+*   t0 = 50 us       MUTE rises, trial of bit 5 (code 32)
 *   each bit         trial set at ts, CMPCLK high from ts + 2 us to ts + 2.5 us,
 *                    CMP read at ts + 2.5 us, where the bit is cleared on
 *                    CMP = 1 and the next trial starts (2.5 us a bit)
@@ -23,14 +23,17 @@
 * The sequencer waits 72 cycles for DRIVE and takes 8 cycles a bit. The
 * bench is shorter because the loop settles a trial step within 1 us, and
 * t0 waits for the DAC reference, whose gate nodes slew for about 27 us
-* after ENA at ss_cold. Most of a run's time points fall on the edges, not
+* after ENA at ss_cold; with t0 at 36 us, 7 of 30 samples at ss_cold drifted
+* by 0.065 to 0.084 mV before the final read. Most of a run's time points fall on the edges, not
 * on the settled stretches. The raw offset taken again at the end must
 * repeat within 0.05 mV, which shows that the amplifier and the DAC
 * reference had settled.
 
-* ngspice stops now and then with "timestep too small" at IN about 2 us
-* after ENA, where stage 1's fold sinks come on. meas/bench_trim.py runs a
-* stopped transient again with KLU, and then with KLU and rshunt.
+* ngspice stops with "timestep too small" in about one sample of four, at
+* IN about 2 us after ENA (stage 1's fold sinks come on), near DRIVE or at
+* the first MUTE edge. meas/bench_trim.py runs a stopped transient again
+* with KLU, with KLU and rshunt, and last with 100 fF on every node, which
+* no other deck adds; the attempt that gave the figures is printed.
 
 * ----------------------------------------------------------------------------
 * Timing
@@ -38,7 +41,7 @@
 .param tramp  = 5u
 .param tena   = 6u
 .param tdrive = 16u
-.param t0     = 36u
+.param t0     = 50u
 .param tbit   = 2.5u
 .param tclk   = 2u
 .param tedge  = 5n

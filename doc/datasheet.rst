@@ -13,7 +13,7 @@ on IHP SG13G2. It is an inverting amplifier with a gain of -1 on 10 kohm
 rppd resistors around a three-stage amplifier whose output is split into a
 low stage on +/-0.6 V and a high stage on +/-1.5 V. A differential pair
 per polarity compares OUT with a switching point of +/-0.40 V (two thirds
-of the low rail) and steers its 10 uA tail between the gates of the two
+of the low rail) and steers its 5 uA tail between the gates of the two
 stages, so the load is carried from the low rails at small signals and from
 the high rails at large ones with a smooth handover. At enable the channel
 mutes its input, trims its own output offset with a 6-bit current DAC and

@@ -4,7 +4,7 @@
 # The channel's start-up makes ngspice stop now and then about 2 us after
 # ENA, where stage 1's fold sinks come on (doc/failures.rst), so a stopped
 # transient is run again with KLU, then with KLU and 1 pA/V from every node
-# to ground (meas/rerun.py).
+# to ground, and last with 100 fF on every node (meas/rerun.py).
 
 from pathlib import Path
 
@@ -13,7 +13,9 @@ from meas.report import run, run_dir
 
 DECK = Path("benches/trim.sp")
 ATTEMPTS = [("sparse solver", ""), ("KLU", ".option klu\n"),
-            ("KLU and rshunt", ".option klu rshunt=1e12\n")]
+            ("KLU and rshunt", ".option klu rshunt=1e12\n"),
+            ("100 fF on every node", ".option cshunt=1e-13\n"),
+            ("KLU and 100 fF on every node", ".option klu cshunt=1e-13\n")]
 FIGURES = ["offset_raw_mv", "offset_mv", "code", "lsb_mv"]
 REFUSED = ("CMP not settled", "raw offset did not repeat")
 

@@ -52,9 +52,15 @@ def test_a_stopped_transient_is_run_again_with_klu(monkeypatch, tmp_path, capsys
     assert "offset_raw_mv = 0.34069" in out
 
 
-def test_three_stops_fail(monkeypatch, tmp_path):
-    with pytest.raises(MeasureError, match="all 3 attempts"):
-        attempts(monkeypatch, tmp_path, [(STOPPED, 1)] * 3)
+def test_a_run_stopped_in_every_attempt_fails(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError, match="all 5 attempts"):
+        attempts(monkeypatch, tmp_path, [(STOPPED, 1)] * 5)
+
+
+def test_the_last_attempt_adds_node_capacitance(monkeypatch, tmp_path, capsys):
+    seen = attempts(monkeypatch, tmp_path, [(STOPPED, 1)] * 4 + [(FINISHED, 0)])
+    assert seen[-1] == ".option klu cshunt=1e-13\n"
+    assert "attempt 5, KLU and 100 fF on every node: ran to the end" in capsys.readouterr().out
 
 
 def test_an_unsettled_decision_is_not_retried(monkeypatch, tmp_path):

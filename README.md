@@ -48,13 +48,13 @@ circuit and the source of its netlist.
 | bias | self-starting beta multiplier, 5 uA outputs, PTAT plus VGS/R reference for the DAC |
 | stage1 | pMOS-input folded cascode, 1500 um2 input devices |
 | driver | second stage with the class-AB minimum selector ahead of the low/high split, output stage held until DRIVE (high gates off, low gates on idle replicas, V1 on an idle replica), rail guard of the low gates |
-| outstage | low (VPL/VNL) and high (VPH/VNH) common-source stages, inner Miller capacitors; drawn |
-| handover | two pairs against +VSW and -VSW, IHO = 10 uA each; drawn |
+| outstage | low (VPL/VNL) and high (VPH/VNH) common-source stages of 200 fingers each, inner Miller capacitors of 6.8 pF with 9.8 kohm lead resistors; drawn, metal sized for 75 mA |
+| handover | two pairs against +VSW and -VSW, IHO = 5 uA each; drawn |
 | vswitch | rppd dividers, VSW = 2/3 VLV, cut by ENA while disabled |
 | fbnet | Rin, Rf and the mute switches |
 | trimdac | 6-bit offset-binary current DAC, 50 nA a unit, every weight from separate unit instances |
 | comparator | preamplifier, regenerative latch and SR latch |
-| lsup, lsdown | level shifters between the sequencer rail and +/-VHV |
+| lsup, lsdown | level shifters between the sequencer rail and +/-VHV; lsup holds both states by active drive |
 
 The assembly is `spice/amp.spice`, `spice/channel.spice` and
 `spice/hpdrv.spice`. The layout script `layout/core.py` writes
