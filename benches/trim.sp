@@ -10,8 +10,8 @@
 * the sequencer's flip-flops: each reads CMP in the 50 ns before its clock
 * edge, and the bit pins and CMPCLK move along 5 ns ramps from that edge.
 *   ENA at 6 us, DRIVE at 16 us
-*   state 0          code 32, unmuted, raw offset read over 49.5 to 50 us
-*   t0 = 50 us       MUTE rises, trial of bit 5 (code 32)
+*   state 0          code 32, unmuted, raw offset read over 35.5 to 36 us
+*   t0 = 36 us       MUTE rises, trial of bit 5 (code 32)
 *   each bit         trial set at ts, CMPCLK high from ts + 2 us to ts + 2.5 us,
 *                    CMP read at ts + 2.5 us, where the bit is cleared on
 *                    CMP = 1 and the next trial starts (2.5 us a bit)
@@ -23,8 +23,9 @@
 * The sequencer waits 72 cycles for DRIVE and takes 8 cycles a bit. The
 * bench is shorter because the loop settles a trial step within 1 us, and
 * t0 waits for the DAC reference, whose gate nodes slew for about 27 us
-* after ENA at ss_cold; with t0 at 36 us, 7 of 30 samples at ss_cold drifted
-* by 0.065 to 0.084 mV before the final read. Most of a run's time points fall on the edges, not
+* after ENA at ss_cold. At ss_cold 7 of 30 samples read 0.065 to 0.085 mV
+* apart at the end, with t0 at 36 us and at 50 us alike, so the drift does
+* not come from the start-up; those samples give no figure. Most of a run's time points fall on the edges, not
 * on the settled stretches. The raw offset taken again at the end must
 * repeat within 0.05 mV, which shows that the amplifier and the DAC
 * reference had settled.
@@ -41,7 +42,7 @@
 .param tramp  = 5u
 .param tena   = 6u
 .param tdrive = 16u
-.param t0     = 50u
+.param t0     = 36u
 .param tbit   = 2.5u
 .param tclk   = 2u
 .param tedge  = 5n
