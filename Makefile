@@ -7,9 +7,9 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON   ?= python3
 
-.PHONY: all setup netlists rtl layout model main test clean
+.PHONY: all setup netlists rtl layout simnet model main test clean
 
-all: netlists rtl layout model
+all: netlists rtl layout simnet model
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -47,6 +47,22 @@ build/layout/outstage.gds: layout/core.py
 	@mkdir -p build/layout
 	klayout -zz -r layout/core.py
 	@test -s $@ && test -s build/layout/handover.gds
+
+# Simulation netlists of the drawn core: Magic's capacitance extraction, with
+# the parallel fingers of each device merged into one instance with m = N
+# (layout/merge_parallel.py says why that is exact).  The configurations'
+# `extracted` key points at these; signoff still extracts and compares them.
+CORE_CELLS := outstage handover
+SIMNETS    := $(addprefix build/simnet/,$(addsuffix .spice,$(CORE_CELLS)))
+
+simnet: $(SIMNETS)
+
+$(SIMNETS) &: build/layout/outstage.gds $(addprefix build/xschem/,$(addsuffix .spice,$(CORE_CELLS))) layout/merge_parallel.py layout/extract.toml
+	@mkdir -p build/simnet
+	signoff extract layout/extract.toml $(CORE_CELLS)
+	for cell in $(CORE_CELLS); do \
+	    $(PYTHON) layout/merge_parallel.py build/extracted/$$cell.spice build/simnet/$$cell.spice || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Channel model
