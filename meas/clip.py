@@ -152,6 +152,29 @@ def clipped_peaks(v_in, v_out, depth=0.05, margin=0.05):
     return [(peak, level) for peak, level, _ in peaks]
 
 
+def output_offset(t, v_in, v_out, near=0.05):
+    """Output offset (V): OUT + IN at IN = 0, with the loop's lag taken out.
+
+    Near a zero crossing OUT + IN is the offset plus the closed loop's delay
+    times dIN/dt, which has the sign of the slope (about 3 mV of a 1.6 V,
+    1 kHz tone), so a plain mean or median of those points gives one slope's
+    lag as offset. The offset is the intercept of a straight-line fit of
+    OUT + IN against dIN/dt over the points with |IN| below `near`, which
+    needs crossings of both slopes.
+    """
+    t = np.asarray(t, dtype=float)
+    v_in = np.asarray(v_in, dtype=float)
+    v_out = np.asarray(v_out, dtype=float)
+    near_zero = np.abs(v_in) < near
+    if not np.any(near_zero):
+        raise MeasureError("IN never passes zero, so the output offset is unknown")
+    slope = np.gradient(v_in, t)[near_zero]
+    if not (np.any(slope > 0) and np.any(slope < 0)):
+        raise MeasureError("IN passes zero on one slope only, so lag and offset cannot be told apart")
+    fit = np.polyfit(slope, (v_out + v_in)[near_zero], 1)
+    return float(fit[1])
+
+
 def recovery(t, v_in, v_out, peak, level, band=0.01, floor=0.1):
     """Recovery after a clip: (start, recovered, end) times in s.
 
@@ -160,7 +183,7 @@ def recovery(t, v_in, v_out, peak, level, band=0.01, floor=0.1):
     |OUT + IN| stays within `band` of |IN| up to the end; an output still
     outside the band at the end gives the end, so the recovery time is then a
     lower bound that spans the whole window. OUT is taken from
-    its level at IN = 0 (the untrimmed offset), and below |IN| = `floor`
+    its level at IN = 0 (the untrimmed offset, `output_offset`), and below |IN| = `floor`
     every point counts as inside the band.
     """
     t = np.asarray(t, dtype=float)
@@ -178,10 +201,7 @@ def recovery(t, v_in, v_out, peak, level, band=0.01, floor=0.1):
         raise MeasureError("the run ends before IN falls to half the clip level")
     last = int(below_half[0])
 
-    near_zero = magnitude < 0.05
-    if not np.any(near_zero):
-        raise MeasureError("IN never passes zero, so the output offset is unknown")
-    offset = float(np.median(v_out[near_zero] + v_in[near_zero]))
+    offset = output_offset(t, v_in, v_out)
     error = np.abs(v_out + v_in - offset)
     allowed = np.maximum(band * magnitude, band * floor)
 

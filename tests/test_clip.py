@@ -208,3 +208,30 @@ def test_partial_half_wave_with_offset_not_clipped():
     v_out = -np.sign(tone) * np.minimum(np.abs(tone), 1.1) + 0.006
     found = clipped_peaks(tone, v_out)
     assert len(found) == 2
+
+
+def lagging(offset, delay=0.34e-6):
+    """-IN delayed by the closed loop, clipped at 1.1 V, plus an offset."""
+    late = 1.6 * np.sin(2 * np.pi * 1e3 * (TF - delay))
+    return -np.sign(late) * np.minimum(np.abs(late), 1.1) + offset
+
+
+@pytest.mark.parametrize("offset", [-2e-3, 0.0, 4e-3])
+def test_output_offset_takes_out_the_lag(offset):
+    from meas.clip import output_offset
+    assert output_offset(TF, TONEF, lagging(offset)) == pytest.approx(offset, abs=0.1e-3)
+
+
+def test_output_offset_needs_both_slopes():
+    from meas.clip import output_offset
+    rising = TF < 0.2e-3
+    with pytest.raises(MeasureError, match="one slope"):
+        output_offset(TF[rising], TONEF[rising], -TONEF[rising])
+
+
+def test_recovery_of_a_lagging_output_is_short():
+    # a 3.4 mV lag of opposite sign on the two slopes is no failed recovery
+    v_out = lagging(3e-3)
+    peak, level = clipped_peaks(TONEF, v_out)[0]
+    first, recovered, end = recovery(TF, TONEF, v_out, peak, level)
+    assert (recovered - first) * 1e6 < 2
