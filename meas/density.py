@@ -358,7 +358,7 @@ def worst(sections):
 
 def netlist_fingers(path, gates, out_net="OUT"):
     """Fingers of each gate net with a terminal on the output, from an
-    extracted netlist that lists every finger as one MOS instance."""
+    extracted netlist of MOS instances, each counted m times."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -370,5 +370,9 @@ def netlist_fingers(path, gates, out_net="OUT"):
             continue
         drain, gate, source = words[1:4]
         if gate in counts and out_net in (drain, source):
-            counts[gate] += 1
+            multiplier = [word[2:] for word in words[6:] if word.lower().startswith("m=")]
+            try:
+                counts[gate] += int(multiplier[-1]) if multiplier else 1
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable multiplier in {line.strip()}") from None
     return counts

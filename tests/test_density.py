@@ -150,6 +150,17 @@ def test_netlist_fingers_either_terminal(tmp_path):
     assert density.netlist_fingers(path, ["GPH", "GNH"]) == {"GPH": 2, "GNH": 0}
 
 
+def test_netlist_fingers_merged_instances(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("X0 OUT GPH VPH VPH sg13_hv_pmos w=3u l=0.45u m=196\n"
+                    "X1 OUT GPH VPH VPH sg13_hv_pmos w=3u l=0.45u as=1.02p m=4\n"
+                    "X2 OUT GNH VNH VNH sg13_hv_nmos w=1u l=0.45u m=x\n")
+    with pytest.raises(MeasureError, match="multiplier"):
+        density.netlist_fingers(path, ["GPH", "GNH"])
+    path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
+    assert density.netlist_fingers(path, ["GPH", "GNH"]) == {"GPH": 200, "GNH": 0}
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasureError, match="not readable"):
         density.netlist_fingers(tmp_path / "none.spice", ["GPH"])
