@@ -187,12 +187,25 @@ Handover glitches that grow with IHO
    THD was -79.9 dB (-77.7 dB at ss_cold), so the slew limit of equation 36
    of the thesis does not bind there, and IHO is 5 uA.
 
-Offset step after a clip (open)
-   At tt and ss_cold the output offset moves by about +/-2.7 mV after a
-   negative clip and keeps it until the next clip, so OUT is not within 1 %
-   of -IN at the end of the clip bench's window. The static operating point
-   is unique and lies between the two states; the DAC, the level shifters
-   and self-heating of the rppd were ruled out. The cause is not found.
+Offset step after a clip
+   After a negative clip OUT + IN read about -3 mV near IN = 0, against
+   +3 mV before it, and the clip bench reported no recovery within its
+   window (67.8 us at tt). It is no state of the circuit. The static
+   operating point is unique (0.15 mV at OUT from either snapshot as
+   nodeset), and the 3 mV is the closed loop's delay of about 0.34 us times
+   the tone's slope, which changes sign with the slope. The bench took the
+   median of OUT + IN near zero as the offset, which was one slope's lag.
+   It now fits OUT + IN against dIN/dt near zero and takes the intercept,
+   and the recovery at tt is 16.1 us.
+
+Channel runs slowed by the fingered core
+   With 200 fingers for each output device, Magic's extraction held 806
+   transistor instances, and a THD run of the channel took about 230 s of
+   one core at tt against 80 s before. Every finger of a device has the
+   same four nets in a capacitance-only extraction, so the simulation
+   netlist merges them into one instance with m fingers
+   (``layout/merge_parallel.py``). THD+N at 10 mW into 32 ohm at tt read
+   -98.1066 dB before and after the merge, and the run took 76 s.
 
 2. Bias, trim DAC and comparator
 --------------------------------
