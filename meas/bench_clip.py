@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from meas.clip import clipped_peaks, foldback, recovery, reverse_current, ringing, tracking_swing
+from meas.clip import clipped_peaks, foldback, output_offset, recovery, reverse_current, ringing, tracking_swing
 from meas.report import MeasureError, emit, run, run_dir
 from meas.wave import read_vectors, strictly_increasing
 
@@ -77,8 +77,8 @@ def main():
 
     # OUT from its level at IN = 0, so the untrimmed offset at code 32 does
     # not count against 1% of a small IN
-    _, v_in, v_out, _, _ = ramp
-    offset = v_out[np.argmin(np.abs(v_in))]
+    t, v_in, v_out, _, _ = ramp
+    offset = output_offset(t, v_in, v_out)
     emit("swing16_v", tracking_swing(v_in, v_out - offset))
 
 

@@ -84,84 +84,97 @@ The table gives the figures of the channel at the corners of the limits file
 channel bench simulates the output core (outstage and handover) from its
 extracted layout and the other blocks from their schematics (signoff's
 table marks these rows "on the schematic", and its notes list the nine
-cells that were simulated from their schematic netlists). Every figure
-comes from one run: the `signoff run` of `.ci/run` on a clean clone of
-commit a349489 on 2026-12-22, started at 21:17 UTC, which took 40 minutes
-on 8 cores and ended in SIGNOFF PASS for the drawn core and SIGNOFF FAIL
-for the channel only because one planted fault was not caught (below); every
-row of the channel was met. A later checkout's own figures are those of its `signoff run`,
-written to `build/signoff/hpdrv/spec/table.md`. The datasheet
-(`doc/datasheet.rst`) gives the same figures with their conditions.
+cells that were simulated from their schematic netlists). The figures come
+from one `signoff run signoff/hpdrv.toml --only spec` on 8 cores of commit
+RUNCOMMIT, started on 2026-12-23 at 05:04 UTC, with two exceptions: the clip
+rows come from a `signoff sim ... clip` of the same netlists started at
+06:29 UTC, because that run stopped the clip bench at its former limit of
+30 minutes, and the trim bench of the final commit adds two attempts with
+100 fF on every node for samples that stop under every other solver
+(checked by hand on the six samples of that run that had stopped). A later
+checkout's own figures are those of its `signoff run`, written to
+`build/signoff/hpdrv/spec/table.md`. The datasheet (`doc/datasheet.rst`)
+gives the same figures with their conditions.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| THD+N, 1 mW into 32 ohm | at most -70 dB | -89.5 dB | -86.5 dB | -87.8 dB |
-| THD+N, 10 mW into 32 ohm, through the handover | at most -60 dB | -91.3 dB | -78.7 dB | -92.2 dB |
-| THD+N, 1 mW into 16 ohm | at most -65 dB | -86.7 dB | -86.1 dB | -84.8 dB |
+| THD+N, 1 mW into 32 ohm | at most -70 dB | -89.8 dB | -90.4 dB | -88.0 dB |
+| THD+N, 10 mW into 32 ohm, through the handover | at most -60 dB | -98.1 dB | -94.9 dB | -91.4 dB |
+| THD+N, 1 mW into 16 ohm | at most -65 dB | -86.8 dB | -87.5 dB | -85.0 dB |
+| THD+N, 10 mW into 32 ohm, stretch target | at most -80 dB | -98.1 dB | -94.9 dB | -91.4 dB |
+| THD, 20 kHz, 10 mW into 32 ohm | at most -70 dB (aim -75 dB) | HFTT | HFSS | HFFF |
 | Output noise, 20 Hz to 20 kHz | at most 12 uVrms at tt | 5.78 uVrms |  |  |
-| Output offset after trim, 30 samples | -2 to 2 mV | -0.47 to 0.42 mV | -0.58 to 0.38 mV | -0.46 to 0.71 mV |
-| Output offset before trim, sigma of 30 samples | at most 5 mV | 0.398 mV | 0.386 mV | 0.504 mV |
-| Comparator input offset, sigma of 30 samples | at most 0.4 mV | 0.152 mV | 0.131 mV | 0.211 mV |
-| Bias start-up, enable to half current | at most 50 us | 0.069 us | 0.133 us | 0.039 us |
+| Output offset after trim, 30 samples | -2 to 2 mV | -0.46 to 0.42 mV (29) | -0.55 to 0.38 mV (22) | -0.61 to 0.14 mV (26) |
+| Output offset before trim, sigma of 30 samples | at most 5 mV | 0.389 mV (29) | 0.382 mV (22) | 0.504 mV (26) |
+| Comparator input offset, sigma of 30 samples | at most 0.4 mV | 0.175 mV | 0.131 mV | 0.252 mV |
+| Bias start-up, enable to half current | at most 50 us | 0.130 us | 0.182 us | 0.091 us |
 | Calibration time, EN to READY | at most 200 us | 146.2 us | 146.2 us | 146.2 us |
-| Gain after calibration, 1 kHz into 32 ohm | -0.99 to -1.01 at tt, -0.98 to -1.02 | -0.99995 | -0.99981 | -1.00000 |
-| Quiescent power, calibrated | at most 1.9 mW at tt | 1.037 mW |  |  |
-| Largest output during the trim search | at most 25 mV | 8.44 mV | 8.48 mV | 5.29 mV |
-| Largest output, EN to READY | at most 25 mV | 8.44 mV | 10.48 mV | 18.37 mV |
-| Largest output, ENA to 30 us after DRIVE, +/-3 mV at stage 1 | at most 25 mV | 15.7 mV | 10.5 mV | 21.3 mV |
-| Phase margin, 16 ohm, OUT at 0 and +/-0.6 V | at least 55 deg | 61.6 deg | 62.4 deg | 59.6 deg |
-| Phase margin, 200 pF, OUT at 0 and +/-0.6 V | at least 55 deg | 71.8 deg | 73.9 deg | 70.4 deg |
-| Phase margin, 16 ohm, OUT at +/-VSW | at least 55 deg | 67.7 deg | 70.2 deg | 65.2 deg |
-| Phase margin, 200 pF, OUT at +/-VSW | at least 55 deg | 73.3 deg | 73.8 deg | 68.5 deg |
-| Reverse current into the low rails at clipping | at most 1 mA | 0 mA | 0 mA | 0 mA |
-| Fold-back at clipping | at most 10 mV | 0.14 mV | 2.78 mV | 2.80 mV |
-| Model against transistors, THD+N at 10 mW into 32 ohm | at most 3 dB | 0.03 dB | 0.003 dB | 1.17 dB |
-| Model quiescent power | at most 1.9 mW | 1.037 mW | 0.655 mW | 1.511 mW |
+| Gain after calibration, 1 kHz into 32 ohm | -0.99 to -1.01 at tt, -0.98 to -1.02 | -0.99999 | -0.99997 | -1.00004 |
+| Quiescent power, calibrated | at most 1.9 mW at tt | 1.434 mW |  |  |
+| Largest output during the trim search | at most 25 mV | 8.55 mV | 8.55 mV | 5.80 mV |
+| Largest output, EN to READY | at most 25 mV | 26.2 mV (missed) | 21.8 mV | 32.6 mV (missed) |
+| Largest output, ENA to 30 us after DRIVE, +/-3 mV at stage 1 | at most 25 mV | 26.5 mV (missed) | 21.8 mV | 32.7 mV (missed) |
+| Phase margin, 16 ohm, OUT at 0 and +/-0.6 V | at least 55 deg | 57.3 deg | 57.5 deg | 59.1 deg |
+| Phase margin, 200 pF, OUT at 0 and +/-0.6 V | at least 55 deg | 72.7 deg | 74.4 deg | 71.5 deg |
+| Phase margin, 16 ohm, OUT at +/-VSW | at least 55 deg | 69.3 deg | 70.9 deg | 68.5 deg |
+| Phase margin, 200 pF, OUT at +/-VSW | at least 55 deg | VSW200TT | VSW200SS | VSW200FF |
+| Inner loop (through CM1) phase margin, open 1 nF | at least 45 deg | 59.2 deg | 62.5 deg | 58.1 deg |
+| Closed-loop 5 mV step into an open 1 nF: overshoot, ratio of successive ringing peaks | at most 25 %, at most 0.5 | 0.001 %, 0 | 0.04 %, 0 | 0.18 %, 0 |
+| Phase margin, high stage at 90 % of the clip level, 32 ohm | at least 55 deg | 64.9 deg | 67.4 deg | 63.7 deg |
+| Phase margin, high stage at 90 % of the clip level, 16 ohm | at least 55 deg | 65.9 deg | 67.7 deg | 65.4 deg |
+| Reverse current into the low rails at clipping | at most 1 mA | CLIPREV |
+| Fold-back at clipping | at most 10 mV | CLIPFOLD |
+| Recovery after a clip, to within 1 % of -IN | at most 20 us | CLIPREC |
+| Ringing after a clip | at most 5 mV | CLIPRING |
+| Model against transistors, THD+N at 10 mW into 32 ohm | at most 3 dB | 0.23 dB | 0.19 dB | 0.06 dB |
+| Model quiescent power | at most 1.9 mW | 1.434 mW | 0.905 mW | 2.417 mW (missed) |
 | Sequencer bench, failed checks | 0 | 0 |  |  |
 | Reset test, unknown outputs | 0 | 0 |  |  |
 | Flow: routing violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 19.6 ns, 0.126 ns |  |  |
 
-The planted faults are in `tests/faults/`. In the same run four were caught
-by their rows: the sequencer's comparator sense (sequencer bench), the
-layout's replica width (LVS), the V1 hold replica (enable_quiet_offset) and
-the comparator pair (comparator_offset_sigma at ff_hot). The class-AB idle
-reference fault, which moves the model's fitted quiescent power to 33 mW at
-tt, is a listed miss in `signoff/pending`: at ff_hot the model bench's fit
-stops on the faulted loop and gives no figure, which signoff counts as an
-error rather than a catch.
+The trim rows give the number of samples with a figure in parentheses. In
+that run six samples stopped under all three solvers of the bench then
+(tt 16; ss_cold 18; ff_hot 2, 14, 15 and 21); each ran through with 100 fF
+on every node, the attempt that the final commit adds, and the four at
+ff_hot then read a raw offset near 2.9 mV. Seven samples at ss_cold gave no
+figure because the raw offset read at the end of the search differed from
+the first read by 0.065 to 0.085 mV, above the bench's 0.05 mV check. Both
+trim rows are pending at ss_cold.
 
-The stretch target of -80 dB at 10 mW into 32 ohm is missed at ss_cold
-(-78.7 dB); it gates nothing. In that run two of the 90 trim samples
-(ff_hot, samples 2 and 15) stopped at the stage-1 start-up and ran through
-in their second attempt, with KLU (`meas/bench_trim.py`).
+THD+N at tt with every cell from its schematic (`signoff sim ... thd
+--schematic`, same netlists) is -89.76, -98.10 and -86.75 dB on the three
+rows, against -89.76, -98.11 and -86.75 dB with the core extracted; at
+ss_cold SCHSS. THD+N at 1 mW is set by the output noise, and the extracted
+core adds no distortion that these rows can see.
 
-Phase margins are the lowest of the hold points. The figures of the
-right-half-plane pole below are from the CI run of commit a23c1d1. At +/-VSW the loop bench
-reads the margin at the crossover above the slow right-half-plane pole that
-the handover adds there (18 Hz at +VSW and 57 Hz at -VSW into 16 ohm at tt,
-6.1 and 1.2 Hz at ss_cold, 3.2 and 4.3 kHz at ff_hot, and 3.3 kHz at +VSW
-into 200 pF at ff_hot). The largest output at enable now occurs at ENA, where the
-low gates leave their rails for the idle replica levels. Into 16 ohm, OUT follows -IN within 1% up to
-0.86 V at tt, 0.71 V at ss_cold and 0.89 V at ff_hot (clip bench, same run).
+The rows that are missed are in `signoff/pending` with their reasons:
+enable_quiet and enable_quiet_offset at tt and ff_hot and the model's
+quiescent power at ff_hot moved when the inner Miller capacitors grew to
+6.8 pF and the gate nodes took fixed 25 uA currents, and the two planted
+faults aimed at those rows (the V1 hold replica, caught at 126 mV at
+ff_hot, and the class-AB idle reference, 26.9 mW at tt) cannot count as
+caught while their rows miss without them. The comparator pair fault is
+caught at ff_hot (0.574 mV) and the sequencer and layout faults as before.
 
-The drawn core alone (`signoff run signoff/core.toml`, same run) ends in
-SIGNOFF PASS: zero DRC errors and an LVS match on both cells, the handover's
-switching point 0.0001 mV from VSW at worst (limit +/-0.25 mV; a matched
-pair, printed near zero), and the low stage's drive at |VDS| = 0.18 V with
-the gate at the far high rail at least 11.99 mA (limit 11.3 mA), the least
-at ss_hot (ss, 85 C, 1.35 V, low rails 0.54 V), where the low pMOS is
-weakest. Its layout is pictured in `doc/core_layout.png`.
+The stretch target of -80 dB at 10 mW into 32 ohm is met at every corner.
+At 200 pF the inner loop's margin is 33 to 42 deg; the step into 200 pF
+shows 0.1 to 0.4 % overshoot and no ringing, and no row holds that margin.
+
+The drawn core alone (`signoff run signoff/core.toml` on the same commit)
+ends in SIGNOFF PASS: zero DRC errors and an LVS match on both cells, the
+handover's switching point within 0.002 mV of VSW (limit +/-0.25 mV), the
+low stage's drive at |VDS| = 0.18 V at least 12.0 mA at ss_hot (limit
+11.3 mA), and the output metal's current-density ratio 0.962 at 75 mA
+(`core_density`, limit 1). Its layout is pictured in `doc/core_layout.png`.
 
 THD+N is the transient THD over two 1 kHz cycles after 0.5 ms of settling,
 with the trim code applied as a pin, plus the output noise integrated from
-.noise from 20 Hz to 20 kHz at the same corner.
+.noise from 20 Hz to 20 kHz at the same corner. THD at 20 kHz is the
+transient THD over four cycles after 0.2 ms.
 
 Each block's short benches were also run outside CI at seven crossings of
-the supply, temperature, process and passive ranges. `doc/crossings.rst`
-holds that table and its misses: every figure obtained is within its limit,
-and the loop bench gave a margin at every hold point of every crossing, but
-the clip bench at three crossings and the 10 mW THD bench at two gave no
-figure, because ngspice stopped with "timestep too small".
+the supply, temperature, process and passive ranges, without added node
+capacitance. `doc/crossings.rst` holds that table and its misses.
 
 Figures that are not met, and parts not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
