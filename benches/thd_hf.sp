@@ -43,9 +43,14 @@ vsig    INS     0  sin(0 {amplitude} 20k)
 rsig    INS     IN 50
 rl      OUT     0  {rload}
 
+* The distortion is read over the last two cycles, after 100 us. At tt it was
+* steady to 0.01 dB from 50 us on, and the post script checks the cycle
+* before the window. KLU took a fifth off the run.
+.option klu
+
 .control
 save v(out)
-tran 50n 400u 0 50n
+tran 50n 200u 0 50n
 wrdata thd_hf_tran.txt v(out)
 .endc
 .end
