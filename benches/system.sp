@@ -30,7 +30,9 @@ ven   en_s  0 pwl(0 {-vdd} 10u {-vdd} 10.005u {-vdd+vdig})
 ren   en_s  EN  100
 
 * The tone plays from t = 0, through enable and calibration, and stops at its
-* zero crossing at 0.5 ms so that the last 0.3 ms hold the idle channel alone.
+* zero crossing at 0.5 ms so that the last 0.1 ms hold the idle channel alone.
+* Idle power and offset were steady from 0.52 ms on at tt, and the post
+* script checks that both halves of the idle window agree.
 btone tone_s 0 v = time < 0.5e-3 ? 0.8 * sin(2 * pi * 1e3 * time) : 0
 rtone tone_s IN 50
 
@@ -56,7 +58,7 @@ rload OUT 0 32
 * The run is resampled at 100 ns before it is written, which keeps the file
 * near 10 MB and gives the post script a uniform grid.
 .control
-tran 100n 0.8m 0 100n uic
+tran 100n 0.6m 0 100n uic
 linearize v(IN) v(OUT) v(EN) v(READY) v(CODE5) v(CODE4) v(CODE3) v(CODE2)
 + v(CODE1) v(CODE0) v(VPH) v(VNH) v(VPL) v(VNL) v(DVDD)
 + i(vph) i(vnh) i(vpl) i(vnl) i(vdvdd)

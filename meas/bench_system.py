@@ -16,11 +16,15 @@ TONE_END      = 0.5e-3
 DOWN_START    = 6e-6
 DOWN_END      = 9.5e-6
 IDLE_START    = 0.55e-3
-IDLE_END      = 0.8e-3
+IDLE_END      = 0.6e-3
 UNMUTE_SETTLE = 50e-6
 MIN_WINDOW    = 0.2e-3
 OFFSET_LIMIT  = 2e-3
 SEARCH_TIME   = 48e-6
+
+# the two halves of the idle window must agree
+SETTLED_POWER  = 1e-3
+SETTLED_OFFSET = 20e-6
 
 COLUMNS = ["in", "out", "en", "ready", "code5", "code4", "code3", "code2", "code1", "code0",
            "vph", "vnh", "vpl", "vnl", "dvdd", "i_vph", "i_vnh", "i_vpl", "i_vnl", "i_dvdd"]
@@ -67,6 +71,22 @@ def idle_power(t, wave, t0=IDLE_START, t1=IDLE_END):
     return float(np.mean(power[inside]))
 
 
+def settled_idle(t, wave):
+    """Output offset (V) and power (W) over the idle window, once both halves agree."""
+    middle = 0.5 * (IDLE_START + IDLE_END)
+    halves = [(IDLE_START, middle), (middle, IDLE_END)]
+    offsets = [float(np.mean(wave["out"][window(t, t0, t1)])) for t0, t1 in halves]
+    powers = [idle_power(t, wave, t0, t1) for t0, t1 in halves]
+    if abs(offsets[1] - offsets[0]) > SETTLED_OFFSET:
+        raise MeasureError(f"OUT still moves by {(offsets[1] - offsets[0]) * 1e3:.3g} mV across "
+                           "the idle window")
+    if abs(powers[1] / powers[0] - 1) > SETTLED_POWER:
+        raise MeasureError(f"idle power still moves by {(powers[1] / powers[0] - 1) * 100:.3g} % "
+                           "across the idle window")
+    offset = float(np.mean(wave["out"][window(t, IDLE_START, IDLE_END)]))
+    return offset, idle_power(t, wave)
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -79,10 +99,10 @@ def main():
         raise MeasureError("EN never rises")
     t_ready = rising_edge(t, wave["ready"], threshold, after=t_enable)
 
-    offset = float(np.mean(wave["out"][window(t, IDLE_START, IDLE_END)]))
+    offset, power = settled_idle(t, wave)
     emit("offset_mv", offset * 1e3)
     emit("code", final_code(wave, threshold))
-    emit("pq_mw", idle_power(t, wave) * 1e3)
+    emit("pq_mw", power * 1e3)
     # rails up since 2 us, EN low until 10 us: the power-down draw
     emit("pd_uw", idle_power(t, wave, DOWN_START, DOWN_END) * 1e6)
 

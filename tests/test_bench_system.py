@@ -9,7 +9,7 @@ from meas import bench_system
 from meas.report import MeasureError
 
 STEP = 1e-6
-T = np.arange(0, 0.8e-3 + STEP / 2, STEP)
+T = np.arange(0, 0.6e-3 + STEP / 2, STEP)
 VDD, VLV, VDIG = 1.5, 0.6, 1.2
 HIGH, LOW = -VDD + VDIG, -VDD
 
@@ -133,7 +133,7 @@ def test_short_run_fails(tmp_path, monkeypatch):
     make_run(tmp_path)
     path = tmp_path / "system.txt"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:700]) + "\n")
+    path.write_text("\n".join(lines[:590]) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         bench_system.main()
@@ -146,6 +146,28 @@ def test_missing_column_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         bench_system.main()
+
+
+# a ramp across the idle window, either sign: the halves of OUT differ by 25 uV,
+# those of the idle power by 0.2 %
+@pytest.mark.parametrize("column, size", [(1, 50e-6), (1, -50e-6), (15, 1.5e-6), (15, -1.5e-6)])
+def test_an_idle_window_that_still_moves_is_refused(tmp_path, monkeypatch, capsys, column, size):
+    make_run(tmp_path)
+    data = np.loadtxt(tmp_path / "system.txt")
+    idle = T >= 0.55e-3
+    data[idle, 2 * column + 1] += size * (T[idle] - 0.55e-3) / 50e-6
+    np.savetxt(tmp_path / "system.txt", data, fmt="%.12e")
+    with pytest.raises(MeasureError, match="idle window"):
+        run(tmp_path, monkeypatch, capsys)
+
+
+def test_a_settled_idle_window_with_a_small_tail_passes(tmp_path, monkeypatch, capsys):
+    make_run(tmp_path)
+    data = np.loadtxt(tmp_path / "system.txt")
+    idle = T >= 0.55e-3
+    data[idle, 3] += 5e-6 * (T[idle] - 0.55e-3) / 50e-6
+    np.savetxt(tmp_path / "system.txt", data, fmt="%.12e")
+    assert run(tmp_path, monkeypatch, capsys)["offset_mv"] == pytest.approx(0.7025, abs=1e-4)
 
 
 def test_power_over_a_window_counts_every_rail():
