@@ -11,7 +11,7 @@ from meas import bench_loop
 from meas.report import MeasureError
 
 F = np.logspace(-3, 9, 481)
-T = np.linspace(0, 8e-6, 4001)
+T = np.linspace(0, 6e-6, 1201)
 
 
 def write_columns(path, x, columns):
