@@ -47,14 +47,25 @@ def corner_parameter(name):
     return float(text)
 
 
-def transistor_deck(body, parameters):
+def parameter_lines(parameters):
+    return "".join(f".param {name} = {value}\n" for name, value in parameters.items())
+
+
+def transistor_deck(body, parameters, overrides=None):
+    """Deck of a bench body at the corner; overrides replace the body's own .param defaults."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     text = Path(body).read_text().replace("$ROOT", str(Path.cwd()))
     if "\n.end" not in text:
         text += "\n.end\n"
-    lines = "".join(f".param {name} = {value}\n" for name, value in parameters.items())
-    return f"{header}{lines}.include \"{netlist}\"\n{text}"
+
+    # ngspice keeps the last definition of a parameter
+    if overrides:
+        lines = text.rstrip().splitlines()
+        if lines[-1].strip().lower() != ".end":
+            raise MeasureError(f"{body} does not close with .end")
+        text = "\n".join(lines[:-1]) + "\n" + parameter_lines(overrides) + ".end\n"
+    return f"{header}{parameter_lines(parameters)}.include \"{netlist}\"\n{text}"
 
 
 def model_deck(card, pout):
@@ -189,7 +200,8 @@ def compare(folder, iq_high, iq_low):
     gain = closed_loop_gain(folder)
     load = {"pout": POUT / gain**2, "rload": RLOAD}
     tone = transistor_deck("benches/thd.sp", load)
-    loop = transistor_deck("benches/loop.sp", {"vhold": 0, "rload": RLOAD, "cload": 0})
+    loop = transistor_deck("benches/loop.sp", {"vhold": 0, "rload": RLOAD, "cload": 0},
+                           overrides={"outer_only": 1})
     with ThreadPoolExecutor(max_workers=2) as pool:
         transistors = pool.submit(simulate, folder, "thd", tone)
         simulate(folder, "loop", loop)

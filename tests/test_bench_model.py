@@ -30,6 +30,29 @@ def test_transistor_deck_holds_header_parameters_and_netlist(monkeypatch, tmp_pa
     assert "$ROOT" not in text and text.rstrip().endswith(".end")
 
 
+def test_an_override_follows_the_deck_default(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    body = tmp_path / "body.sp"
+    body.write_text("* body\n.param outer_only = 0\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    text = bench_model.transistor_deck(body, {"rload": 32}, overrides={"outer_only": 1})
+    assert text.index(".param outer_only = 0") < text.index(".param outer_only = 1")
+    assert text.rstrip().endswith(".end") and text.count("\n.end\n") == 1
+
+
+def test_an_override_on_a_deck_without_end_is_refused(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    body = tmp_path / "body.sp"
+    body.write_text("* body\n.param outer_only = 0\n.end\n* trailing note\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    with pytest.raises(MeasureError, match=".end"):
+        bench_model.transistor_deck(body, {}, overrides={"outer_only": 1})
+
+
 @pytest.mark.parametrize("log, code", [("doAnalyses: TRAN:  Timestep too small\n", 0),
                                        ("all fine\n", 1)])
 def test_a_failed_run_raises(monkeypatch, tmp_path, log, code):
