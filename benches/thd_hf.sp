@@ -45,7 +45,7 @@ rl      OUT     0  {rload}
 
 * The distortion is read over the last two cycles, after 100 us. At tt it was
 * steady to 0.01 dB from 50 us on, and the post script checks the cycle
-* before the window. KLU took a fifth off the run.
+* before the window. KLU shortened the run by a sixth.
 .option klu
 
 .control
