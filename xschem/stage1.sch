@@ -120,9 +120,11 @@ N 1600 -100 1600 100 {lab=FB}
 N 1600 100 1800 100 {lab=FB}
 
 T {Folded cascode} 1380 -640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -400 0 1 {name=MLA l=16u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {mirror 5 uA, 256 um2,
-low gm for noise} 1220 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -400 0 1 {name=MLA l=8u w=48u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror 5 uA, 384 um2,
+VSD(sat) 0.4 V, because
+V1 sits 0.51 V below
+VPH at ff_hot} 1220 -540 0 0 0.2 0.2 {}
 N 1400 -560 1400 -430 {lab=VPH}
 N 1400 -400 1380 -400 {lab=VPH}
 N 1380 -400 1380 -430 {lab=VPH}
@@ -131,9 +133,8 @@ N 1440 -400 1440 -340 {lab=XA}
 N 1440 -340 1400 -340 {lab=XA}
 N 1440 -400 1760 -400 {lab=XA}
 C {devices/lab_wire.sym} 1600 -400 0 0 {name=l10 lab=XA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 -400 0 0 {name=MLB l=16u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {mirror 5 uA, 256 um2,
-low gm for noise} 1845 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 -400 0 0 {name=MLB l=8u w=48u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror 5 uA, 384 um2} 1845 -540 0 0 0.2 0.2 {}
 N 1800 -560 1800 -430 {lab=VPH}
 N 1800 -400 1820 -400 {lab=VPH}
 N 1820 -400 1820 -430 {lab=VPH}
@@ -175,3 +176,26 @@ N 1800 240 1780 240 {lab=VNH}
 N 1780 240 1780 270 {lab=VNH}
 N 1780 270 1800 270 {lab=VNH}
 N 1800 270 1800 400 {lab=VNH}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 240 0 0 {name=MSU1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {start-up, lifts BN while
+the tail drives FA above
+BN + VT, off in operation} 900 300 0 0 0.2 0.2 {}
+N 1080 240 1040 240 {lab=FA}
+C {devices/lab_pin.sym} 1040 240 0 0 {name=l17 lab=FA}
+N 1120 210 1120 170 {lab=TAIL}
+C {devices/lab_pin.sym} 1120 170 0 1 {name=l18 lab=TAIL}
+N 1120 270 1120 310 {lab=BN}
+C {devices/lab_pin.sym} 1120 310 0 1 {name=l19 lab=BN}
+N 1120 240 1160 240 {lab=VNH}
+C {devices/lab_pin.sym} 1160 240 0 1 {name=l20 lab=VNH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 240 0 1 {name=MSU2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {start-up, FB side} 1990 345 0 0 0.2 0.2 {}
+N 2120 240 2160 240 {lab=FB}
+C {devices/lab_pin.sym} 2160 240 0 1 {name=l21 lab=FB}
+N 2080 210 2080 170 {lab=TAIL}
+C {devices/lab_pin.sym} 2080 170 0 0 {name=l22 lab=TAIL}
+N 2080 270 2080 310 {lab=BN}
+C {devices/lab_pin.sym} 2080 310 0 0 {name=l23 lab=BN}
+N 2080 240 2040 240 {lab=VNH}
+C {devices/lab_pin.sym} 2040 240 0 0 {name=l24 lab=VNH}
