@@ -12,8 +12,12 @@ there scales every bit alike (an LSB error that lsb_mv
 shows) or moves the fixed source against all bits at
 once (an offset that the search removes), never the
 step between two codes. Every weight and the fixed
-source are built of unit stacks of their own, drawn as
-instance arrays, so every unit has its own mismatch draw.} -560 -900 0 0 0.2 0.2 {}
+source is one instance a stack level with one finger a
+unit. The kit scales the threshold and mobility sigmas
+by 1/sqrt(W L) over the whole width, which is the spread
+of n independent units, and its 3 nm width draw is
+negligible on n fingers. It is never built from m copies,
+which would share one width draw among the units.} -560 -900 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 4900 240 0 0 {name=p1 lab=SUM}
 C {devices/ipin.sym} -600 -700 0 0 {name=p2 lab=D5}
 C {devices/ipin.sym} -600 -660 0 0 {name=p3 lab=D4}
@@ -117,24 +121,24 @@ N 520 -1000 520 -520 {lab=VPH}
 
 T {Fixed source and half unit} 850 -1100 0 0 0.3 0.3 {}
 N 900 -1000 900 -910 {lab=VPH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -880 0 0 {name=MPF_1[31:0] l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -760 0 0 {name=MPF_2[31:0] l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -640 0 0 {name=MPF_3[31:0] l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -520 0 0 {name=MPF_4[31:0] l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fixed source, 32 units,
-one stack each,
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -880 0 0 {name=MPF_1 l=10u w=64u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -760 0 0 {name=MPF_2 l=10u w=64u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -640 0 0 {name=MPF_3 l=10u w=64u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -520 0 0 {name=MPF_4 l=10u w=64u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fixed source, 32 units
+as 32 fingers,
 stack of 4, 80 um2 a unit} 1035 -880 0 0 0.15 0.15 {}
 N 860 -880 860 -760 {lab=PREF}
 N 860 -760 860 -640 {lab=PREF}
 N 860 -640 860 -520 {lab=PREF}
 N 860 -520 860 -460 {lab=PREF}
 C {devices/lab_pin.sym} 860 -460 0 0 {name=l11 lab=PREF}
-N 900 -850 900 -790 {lab=PF_1[31:0]}
-C {devices/lab_wire.sym} 900 -820 0 0 {name=l12 lab=PF_1[31:0]}
-N 900 -730 900 -670 {lab=PF_2[31:0]}
-C {devices/lab_wire.sym} 900 -700 0 0 {name=l13 lab=PF_2[31:0]}
-N 900 -610 900 -550 {lab=PF_3[31:0]}
-C {devices/lab_wire.sym} 900 -580 0 0 {name=l14 lab=PF_3[31:0]}
+N 900 -850 900 -790 {lab=PF_1}
+C {devices/lab_wire.sym} 900 -820 0 0 {name=l12 lab=PF_1}
+N 900 -730 900 -670 {lab=PF_2}
+C {devices/lab_wire.sym} 900 -700 0 0 {name=l13 lab=PF_2}
+N 900 -610 900 -550 {lab=PF_3}
+C {devices/lab_wire.sym} 900 -580 0 0 {name=l14 lab=PF_3}
 N 900 -490 900 240 {lab=SUM}
 N 900 -880 1020 -880 {lab=VPH}
 N 900 -760 1020 -760 {lab=VPH}
@@ -223,23 +227,23 @@ N 2000 370 2000 400 {lab=C5}
 N 1800 400 2000 400 {lab=C5}
 N 1900 400 1900 490 {lab=C5}
 C {devices/lab_wire.sym} 1900 450 0 0 {name=l30 lab=C5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1880 520 0 0 {name=MB5_1[31:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1880 640 0 0 {name=MB5_2[31:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1880 760 0 0 {name=MB5_3[31:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1880 880 0 0 {name=MB5_4[31:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {bit 5, 32 units,
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 520 0 0 {name=MB5_1 l=10u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 640 0 0 {name=MB5_2 l=10u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 760 0 0 {name=MB5_3 l=10u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 880 0 0 {name=MB5_4 l=10u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bit 5, 32 units as fingers,
 stack of 4, 40 um2 a unit} 2035 540 0 0 0.15 0.15 {}
 N 1860 520 1860 470 {lab=IREF}
 C {devices/lab_pin.sym} 1860 470 0 0 {name=l31 lab=IREF}
 N 1860 520 1860 640 {lab=IREF}
 N 1860 640 1860 760 {lab=IREF}
 N 1860 760 1860 880 {lab=IREF}
-N 1900 550 1900 610 {lab=B5_1[31:0]}
-C {devices/lab_wire.sym} 1900 580 0 0 {name=l32 lab=B5_1[31:0]}
-N 1900 670 1900 730 {lab=B5_2[31:0]}
-C {devices/lab_wire.sym} 1900 700 0 0 {name=l33 lab=B5_2[31:0]}
-N 1900 790 1900 850 {lab=B5_3[31:0]}
-C {devices/lab_wire.sym} 1900 820 0 0 {name=l34 lab=B5_3[31:0]}
+N 1900 550 1900 610 {lab=B5_1}
+C {devices/lab_wire.sym} 1900 580 0 0 {name=l32 lab=B5_1}
+N 1900 670 1900 730 {lab=B5_2}
+C {devices/lab_wire.sym} 1900 700 0 0 {name=l33 lab=B5_2}
+N 1900 790 1900 850 {lab=B5_3}
+C {devices/lab_wire.sym} 1900 820 0 0 {name=l34 lab=B5_3}
 N 1900 910 1900 1020 {lab=VNH}
 N 1900 520 2020 520 {lab=VNH}
 N 1900 640 2020 640 {lab=VNH}
@@ -263,23 +267,23 @@ N 2480 370 2480 400 {lab=C4}
 N 2280 400 2480 400 {lab=C4}
 N 2380 400 2380 490 {lab=C4}
 C {devices/lab_wire.sym} 2380 450 0 0 {name=l38 lab=C4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2360 520 0 0 {name=MB4_1[15:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2360 640 0 0 {name=MB4_2[15:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2360 760 0 0 {name=MB4_3[15:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2360 880 0 0 {name=MB4_4[15:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {bit 4, 16 units,
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 520 0 0 {name=MB4_1 l=10u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 640 0 0 {name=MB4_2 l=10u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 760 0 0 {name=MB4_3 l=10u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 880 0 0 {name=MB4_4 l=10u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bit 4, 16 units as fingers,
 stack of 4, 40 um2 a unit} 2515 540 0 0 0.15 0.15 {}
 N 2340 520 2340 470 {lab=IREF}
 C {devices/lab_pin.sym} 2340 470 0 0 {name=l39 lab=IREF}
 N 2340 520 2340 640 {lab=IREF}
 N 2340 640 2340 760 {lab=IREF}
 N 2340 760 2340 880 {lab=IREF}
-N 2380 550 2380 610 {lab=B4_1[15:0]}
-C {devices/lab_wire.sym} 2380 580 0 0 {name=l40 lab=B4_1[15:0]}
-N 2380 670 2380 730 {lab=B4_2[15:0]}
-C {devices/lab_wire.sym} 2380 700 0 0 {name=l41 lab=B4_2[15:0]}
-N 2380 790 2380 850 {lab=B4_3[15:0]}
-C {devices/lab_wire.sym} 2380 820 0 0 {name=l42 lab=B4_3[15:0]}
+N 2380 550 2380 610 {lab=B4_1}
+C {devices/lab_wire.sym} 2380 580 0 0 {name=l40 lab=B4_1}
+N 2380 670 2380 730 {lab=B4_2}
+C {devices/lab_wire.sym} 2380 700 0 0 {name=l41 lab=B4_2}
+N 2380 790 2380 850 {lab=B4_3}
+C {devices/lab_wire.sym} 2380 820 0 0 {name=l42 lab=B4_3}
 N 2380 910 2380 1020 {lab=VNH}
 N 2380 520 2500 520 {lab=VNH}
 N 2380 640 2500 640 {lab=VNH}
@@ -303,23 +307,23 @@ N 2960 370 2960 400 {lab=C3}
 N 2760 400 2960 400 {lab=C3}
 N 2860 400 2860 490 {lab=C3}
 C {devices/lab_wire.sym} 2860 450 0 0 {name=l46 lab=C3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2840 520 0 0 {name=MB3_1[7:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2840 640 0 0 {name=MB3_2[7:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2840 760 0 0 {name=MB3_3[7:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2840 880 0 0 {name=MB3_4[7:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {bit 3, 8 units,
+C {sg13g2_pr/sg13_hv_nmos.sym} 2840 520 0 0 {name=MB3_1 l=10u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2840 640 0 0 {name=MB3_2 l=10u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2840 760 0 0 {name=MB3_3 l=10u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2840 880 0 0 {name=MB3_4 l=10u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bit 3, 8 units as fingers,
 stack of 4, 40 um2 a unit} 2995 540 0 0 0.15 0.15 {}
 N 2820 520 2820 470 {lab=IREF}
 C {devices/lab_pin.sym} 2820 470 0 0 {name=l47 lab=IREF}
 N 2820 520 2820 640 {lab=IREF}
 N 2820 640 2820 760 {lab=IREF}
 N 2820 760 2820 880 {lab=IREF}
-N 2860 550 2860 610 {lab=B3_1[7:0]}
-C {devices/lab_wire.sym} 2860 580 0 0 {name=l48 lab=B3_1[7:0]}
-N 2860 670 2860 730 {lab=B3_2[7:0]}
-C {devices/lab_wire.sym} 2860 700 0 0 {name=l49 lab=B3_2[7:0]}
-N 2860 790 2860 850 {lab=B3_3[7:0]}
-C {devices/lab_wire.sym} 2860 820 0 0 {name=l50 lab=B3_3[7:0]}
+N 2860 550 2860 610 {lab=B3_1}
+C {devices/lab_wire.sym} 2860 580 0 0 {name=l48 lab=B3_1}
+N 2860 670 2860 730 {lab=B3_2}
+C {devices/lab_wire.sym} 2860 700 0 0 {name=l49 lab=B3_2}
+N 2860 790 2860 850 {lab=B3_3}
+C {devices/lab_wire.sym} 2860 820 0 0 {name=l50 lab=B3_3}
 N 2860 910 2860 1020 {lab=VNH}
 N 2860 520 2980 520 {lab=VNH}
 N 2860 640 2980 640 {lab=VNH}
@@ -343,23 +347,23 @@ N 3440 370 3440 400 {lab=C2}
 N 3240 400 3440 400 {lab=C2}
 N 3340 400 3340 490 {lab=C2}
 C {devices/lab_wire.sym} 3340 450 0 0 {name=l54 lab=C2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3320 520 0 0 {name=MB2_1[3:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3320 640 0 0 {name=MB2_2[3:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3320 760 0 0 {name=MB2_3[3:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3320 880 0 0 {name=MB2_4[3:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {bit 2, 4 units,
+C {sg13g2_pr/sg13_hv_nmos.sym} 3320 520 0 0 {name=MB2_1 l=10u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3320 640 0 0 {name=MB2_2 l=10u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3320 760 0 0 {name=MB2_3 l=10u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3320 880 0 0 {name=MB2_4 l=10u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bit 2, 4 units as fingers,
 stack of 4, 40 um2 a unit} 3475 540 0 0 0.15 0.15 {}
 N 3300 520 3300 470 {lab=IREF}
 C {devices/lab_pin.sym} 3300 470 0 0 {name=l55 lab=IREF}
 N 3300 520 3300 640 {lab=IREF}
 N 3300 640 3300 760 {lab=IREF}
 N 3300 760 3300 880 {lab=IREF}
-N 3340 550 3340 610 {lab=B2_1[3:0]}
-C {devices/lab_wire.sym} 3340 580 0 0 {name=l56 lab=B2_1[3:0]}
-N 3340 670 3340 730 {lab=B2_2[3:0]}
-C {devices/lab_wire.sym} 3340 700 0 0 {name=l57 lab=B2_2[3:0]}
-N 3340 790 3340 850 {lab=B2_3[3:0]}
-C {devices/lab_wire.sym} 3340 820 0 0 {name=l58 lab=B2_3[3:0]}
+N 3340 550 3340 610 {lab=B2_1}
+C {devices/lab_wire.sym} 3340 580 0 0 {name=l56 lab=B2_1}
+N 3340 670 3340 730 {lab=B2_2}
+C {devices/lab_wire.sym} 3340 700 0 0 {name=l57 lab=B2_2}
+N 3340 790 3340 850 {lab=B2_3}
+C {devices/lab_wire.sym} 3340 820 0 0 {name=l58 lab=B2_3}
 N 3340 910 3340 1020 {lab=VNH}
 N 3340 520 3460 520 {lab=VNH}
 N 3340 640 3460 640 {lab=VNH}
@@ -383,23 +387,23 @@ N 3920 370 3920 400 {lab=C1}
 N 3720 400 3920 400 {lab=C1}
 N 3820 400 3820 490 {lab=C1}
 C {devices/lab_wire.sym} 3820 450 0 0 {name=l62 lab=C1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3800 520 0 0 {name=MB1_1[1:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3800 640 0 0 {name=MB1_2[1:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3800 760 0 0 {name=MB1_3[1:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3800 880 0 0 {name=MB1_4[1:0] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {bit 1, 2 units,
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 520 0 0 {name=MB1_1 l=10u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 640 0 0 {name=MB1_2 l=10u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 760 0 0 {name=MB1_3 l=10u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 880 0 0 {name=MB1_4 l=10u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bit 1, 2 units as fingers,
 stack of 4, 40 um2 a unit} 3955 540 0 0 0.15 0.15 {}
 N 3780 520 3780 470 {lab=IREF}
 C {devices/lab_pin.sym} 3780 470 0 0 {name=l63 lab=IREF}
 N 3780 520 3780 640 {lab=IREF}
 N 3780 640 3780 760 {lab=IREF}
 N 3780 760 3780 880 {lab=IREF}
-N 3820 550 3820 610 {lab=B1_1[1:0]}
-C {devices/lab_wire.sym} 3820 580 0 0 {name=l64 lab=B1_1[1:0]}
-N 3820 670 3820 730 {lab=B1_2[1:0]}
-C {devices/lab_wire.sym} 3820 700 0 0 {name=l65 lab=B1_2[1:0]}
-N 3820 790 3820 850 {lab=B1_3[1:0]}
-C {devices/lab_wire.sym} 3820 820 0 0 {name=l66 lab=B1_3[1:0]}
+N 3820 550 3820 610 {lab=B1_1}
+C {devices/lab_wire.sym} 3820 580 0 0 {name=l64 lab=B1_1}
+N 3820 670 3820 730 {lab=B1_2}
+C {devices/lab_wire.sym} 3820 700 0 0 {name=l65 lab=B1_2}
+N 3820 790 3820 850 {lab=B1_3}
+C {devices/lab_wire.sym} 3820 820 0 0 {name=l66 lab=B1_3}
 N 3820 910 3820 1020 {lab=VNH}
 N 3820 520 3940 520 {lab=VNH}
 N 3820 640 3940 640 {lab=VNH}
