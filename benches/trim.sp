@@ -4,60 +4,40 @@
 .include $ROOT/spice/amp.spice
 .include $ROOT/spice/channel.spice
 
-* The channel's operating point with the amplifier enabled does not converge
-* from scratch, and a transient paused to alter a source fails to resume, so
-* the search runs in one transient. Bench sample-and-hold elements stand for
-* the sequencer's flip-flops: each reads CMP in the 50 ns before its clock
-* edge, and the bit pins and CMPCLK move along 5 ns ramps from that edge.
-*   ENA at 6 us, DRIVE at 16 us
-*   state 0          code 32, unmuted, raw offset read over 35.5 to 36 us
-*   t0 = 36 us       MUTE rises, trial of bit 5 (code 32)
-*   each bit         trial set at ts, CMPCLK high from ts + 2 us to ts + 2.5 us,
-*                    CMP read at ts + 2.5 us, where the bit is cleared on
-*                    CMP = 1 and the next trial starts (2.5 us a bit)
-*   t0 + 15 us       bit 0 decided, MUTE falls
-*   state 7          selected code, unmuted, 3 us
-*   states 8 to 10   codes 16, 48 and 32, unmuted, 3 us each
-* Each unmuted state is read as the mean of OUT over its last 0.5 us.
-
-* The sequencer waits 72 cycles for DRIVE and takes 8 cycles a bit. The
-* bench is shorter because the loop settles a trial step within 1 us, and
-* t0 waits for the DAC reference, whose gate nodes slew for about 27 us
-* after ENA at ss_cold. At ss_cold 7 of 30 samples read 0.065 to 0.085 mV
-* apart at the end, with t0 at 36 us and at 50 us alike, so the drift does
-* not come from the start-up; those samples give no figure. Most of a run's time points fall on the edges, not
-* on the settled stretches. The raw offset taken again at the end must
-* repeat within 0.05 mV, which shows that the amplifier and the DAC
-* reference had settled.
-
-* ngspice stops with "timestep too small" in about one sample of four, at
-* IN about 2 us after ENA (stage 1's fold sinks come on), near DRIVE or at
-* the first MUTE edge. meas/bench_trim.py runs a stopped transient again
-* with KLU, with KLU and rshunt, and last with 100 fF on every node, which
-* no other deck adds; the attempt that gave the figures is printed.
+* The enabled channel has no operating point that converges from scratch,
+* and a transient paused to alter a source fails to resume, so the whole
+* search runs in one transient from the supply ramp on. Sample-and-hold
+* elements stand in for the sequencer's decision flip-flops.
 
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-.param tramp  = 5u
-.param tena   = 6u
-.param tdrive = 16u
-.param t0     = 36u
-.param tbit   = 2.5u
-.param tclk   = 2u
-.param tedge  = 5n
-.param tread  = 50n
-.param settle = 3u
+* t0 waits for the DAC reference, whose gate nodes slew for about 27 us
+* after ENA at ss_cold. After a 16 LSB step OUT settles with a slow,
+* underdamped tail that the class-AB control nodes share (40 uV left 2.4 us
+* after the step at ss_cold), so the repeat read at the end gets 6 us.
+.param tramp   = 5u
+.param tena    = 6u
+.param tdrive  = 16u
+.param t0      = 36u
+.param tbit    = 2.5u
+.param tclk    = 2u
+.param tedge   = 5n
+.param tread   = 50n
+.param settle  = 3u
+.param trepeat = 6u
+.param window  = 0.5u
 .param ts1 = {t0 + tbit}      ts2 = {t0 + 2 * tbit}  ts3 = {t0 + 3 * tbit}
 .param ts4 = {t0 + 4 * tbit}  ts5 = {t0 + 5 * tbit}  ts6 = {t0 + 6 * tbit}
 .param t7  = {ts6 + settle}   t8  = {t7 + settle}
-.param t9  = {t8 + settle}    t10 = {t9 + settle}
+.param t9  = {t8 + settle}    t10 = {t9 + trepeat}
 .func edge(x) {min(1, max(0, x / 5n))}
 
-.csparam vdig   = {vdig}
 .csparam t0     = {t0}
 .csparam t7     = {t7}
-.csparam settle = {settle}
+.csparam t8     = {t8}
+.csparam t9     = {t9}
+.csparam window = {window}
 .csparam finish = {t10}
 
 * ----------------------------------------------------------------------------
@@ -141,6 +121,18 @@ vmark mark 0 pwl(0 0
 + {t7} 0 {t7 + tedge} 1 {t8} 0 {t8 + tedge} 1 {t9} 0 {t9 + tedge} 1)
 rmark mark 0 1k
 
+* five time points in each read window, which ends 10 ns ahead of an edge
+.param rw = {window / 5}
+.param r0 = {t0 - 10n}  r7 = {t7 - 10n}  r8  = {t8 - 10n}
+.param r9 = {t9 - 10n}  r10 = {t10 - 10n}
+vread read 0 pwl(0 0
++ {r0 - 5 * rw} 1 {r0 - 4 * rw} 0 {r0 - 3 * rw} 1 {r0 - 2 * rw} 0 {r0 - 1 * rw} 1 {r0} 0
++ {r7 - 5 * rw} 1 {r7 - 4 * rw} 0 {r7 - 3 * rw} 1 {r7 - 2 * rw} 0 {r7 - 1 * rw} 1 {r7} 0
++ {r8 - 5 * rw} 1 {r8 - 4 * rw} 0 {r8 - 3 * rw} 1 {r8 - 2 * rw} 0 {r8 - 1 * rw} 1 {r8} 0
++ {r9 - 5 * rw} 1 {r9 - 4 * rw} 0 {r9 - 3 * rw} 1 {r9 - 2 * rw} 0 {r9 - 1 * rw} 1 {r9} 0
++ {r10 - 5 * rw} 1 {r10 - 4 * rw} 0 {r10 - 3 * rw} 1 {r10 - 2 * rw} 0 {r10 - 1 * rw} 1 {r10} 0)
+rread read 0 1k
+
 * ----------------------------------------------------------------------------
 * Channel, CMP into the sequencer's input flip-flop
 * ----------------------------------------------------------------------------
@@ -150,27 +142,40 @@ ccmp  cmp vnh 5f
 
 .control
 set num_threads=1
+save v(out) v(h5) v(h4) v(h3) v(h2) v(h1) v(h0)
 tran 0.2u $&finish 0 0.5u uic
+
+* ----------------------------------------------------------------------------
+* Stop check
+* ----------------------------------------------------------------------------
+let last    = length(time) - 1
+let reached = time[$&last]
+if reached lt finish - 1n
+  echo "transient ended at $&reached s"
+  quit
+end
 
 * ----------------------------------------------------------------------------
 * OUT at the end of each unmuted state
 * ----------------------------------------------------------------------------
-let ends_0 = t0
-foreach state 7 8 9 10
-  let ends_$state = t7 + ($state - 7) * settle
-end
+* time-weighted means, over the time points that vread places
+let ends_0  = t0
+let ends_7  = t7
+let ends_8  = t8
+let ends_9  = t9
+let ends_10 = finish
 foreach state 0 7 8 9 10
-  let window = (time gt ends_$state - 0.5u) and (time le ends_$state)
-  let out_$state = mean(v(out) * window) / mean(window)
+  let to   = ends_$state - 10n
+  let from = to - window
+  meas tran out_$state avg v(out) from=$&from to=$&to
 end
 
 * ----------------------------------------------------------------------------
 * Code from the held decisions
 * ----------------------------------------------------------------------------
 * A held value away from both levels is a decision that CMP did not settle.
-let last    = length(time) - 1
-let code    = 0
-let unsure  = 0
+let code   = 0
+let unsure = 0
 foreach k 5 4 3 2 1 0
   let held = v(h$k)
   if held[$&last] gt 0.5
@@ -184,28 +189,15 @@ end
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-let reached       = time[$&last]
 let offset_raw_mv = out_0 * 1e3
 let offset_mv     = out_7 * 1e3
 let lsb_mv        = (out_9 - out_8) / 32 * 1e3
 let repeat_mv     = (out_10 - out_0) * 1e3
-
-* a transient that stopped early leaves states unread
-if reached lt finish - 1n
-  echo "transient ended at $&reached s"
-else
-  if unsure gt 0
-    echo "CMP not settled at $&unsure of the six reads"
-  else
-    if abs(repeat_mv) gt 0.05
-      echo "raw offset did not repeat: $&offset_raw_mv mV, then $&repeat_mv mV apart"
-    else
-      echo "offset_raw_mv = $&offset_raw_mv"
-      echo "offset_mv = $&offset_mv"
-      echo "code = $&code"
-      echo "lsb_mv = $&lsb_mv"
-    end
-  end
-end
+echo "offset_raw_mv = $&offset_raw_mv"
+echo "offset_mv = $&offset_mv"
+echo "code = $&code"
+echo "lsb_mv = $&lsb_mv"
+echo "repeat_mv = $&repeat_mv"
+echo "unsure = $&unsure"
 .endc
 .end

@@ -1,23 +1,36 @@
 # ============================================================================
 # bench_trim.py : trim search bench, one transient of benches/trim.sp
 # ============================================================================
-# The channel's start-up makes ngspice stop now and then about 2 us after
-# ENA, where stage 1's fold sinks come on (doc/failures.rst), so a stopped
-# transient is run again with KLU, then with KLU and 1 pA/V from every node
-# to ground, and last with 100 fF on every node (meas/rerun.py).
+# A transient that stops with a time step too small is run again under the
+# next solver (meas/rerun.py). No attempt adds node capacitance.
 
 from pathlib import Path
 
 from meas import rerun
-from meas.report import run, run_dir
+from meas.report import MeasureError, run, run_dir
 
 DECK = Path("benches/trim.sp")
-ATTEMPTS = [("sparse solver", ""), ("KLU", ".option klu\n"),
-            ("KLU and rshunt", ".option klu rshunt=1e12\n"),
-            ("100 fF on every node", ".option cshunt=1e-13\n"),
-            ("KLU and 100 fF on every node", ".option klu cshunt=1e-13\n")]
+ATTEMPTS = [("KLU", ".option klu\n"),
+            ("sparse solver", ""),
+            ("KLU and rshunt", ".option klu rshunt=1e12\n")]
 FIGURES = ["offset_raw_mv", "offset_mv", "code", "lsb_mv"]
-REFUSED = ("CMP not settled", "raw offset did not repeat")
+STATE = ["repeat_mv", "unsure"]
+REPEAT_MV = 0.05
+CODES = 64
+
+
+def judge(found, log):
+    if found["unsure"] != 0:
+        raise MeasureError(f"CMP not settled at {found['unsure']:g} of the six reads; see {log}")
+
+    # the raw offset is read again at the end of the run
+    if abs(found["repeat_mv"]) > REPEAT_MV:
+        raise MeasureError(f"raw offset did not repeat: {found['offset_raw_mv']:g} mV, then "
+                           f"{found['repeat_mv']:g} mV apart; see {log}")
+
+    code = found["code"]
+    if code != int(code) or not 0 <= code < CODES:
+        raise MeasureError(f"code {code:g} is not one of the {CODES} codes; see {log}")
 
 
 def deck_text(options):
@@ -29,7 +42,8 @@ def simulate(folder, attempt, options):
 
 
 def main():
-    rerun.run_attempts(run_dir(), ATTEMPTS, FIGURES, simulate, REFUSED, stem="trim")
+    rerun.run_attempts(run_dir(), ATTEMPTS, FIGURES, simulate, stem="trim",
+                       state=STATE, judge=judge)
 
 
 if __name__ == "__main__":

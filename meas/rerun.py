@@ -1,12 +1,13 @@
 # ============================================================================
 # rerun.py : a deck run again with other solvers where ngspice stops
 # ============================================================================
-# A transient of the channel now and then stops with "timestep too small" on
-# a node at rest; which sample it hits follows the solver's rounding, not the
-# circuit, and a stopped sample runs through under another solver. A stopped
-# deck is therefore run again from the start with the next set of solver
-# options. Every attempt is printed; a deck that stops in every attempt, or
-# that ends with any other message, fails.
+# A transient of the channel now and then stops with "timestep too small",
+# and which sample it hits follows the solver's rounding as much as the
+# circuit, so a stopped deck is run again from the start with the next set of
+# solver options. The node that ngspice names is the first in node order that
+# fails its convergence test, which in a channel deck is IN or a node of the
+# D5 level shifter, whichever node stalls. Every attempt is printed; a deck that
+# stops in every attempt, or that ends with any other message, fails.
 
 import os
 import re
@@ -50,8 +51,13 @@ def figures(text, names, log):
     return found
 
 
-def run_attempts(folder, attempts, names, simulate_attempt, refused=(), stem="deck"):
-    """Emit the figures of the first attempt that runs to the end."""
+def run_attempts(folder, attempts, names, simulate_attempt, refused=(), stem="deck",
+                 state=(), judge=None):
+    """Emit the figures of the first attempt that runs to the end.
+
+    The lines named in state are read with the figures but not emitted, and
+    judge(found, log) raises when they show that the figures are not valid.
+    """
     for attempt, (solver, options) in enumerate(attempts, start=1):
         text, code = simulate_attempt(folder, attempt, options)
         log = folder / f"{stem}_{attempt}.log"
@@ -69,8 +75,10 @@ def run_attempts(folder, attempts, names, simulate_attempt, refused=(), stem="de
                 raise MeasureError(f"{line}; see {log}")
         if re.search(r"(?m)^Error:", text):
             raise MeasureError(f"ngspice reported an error; see {log}")
-        found = figures(text, names, log)
+        found = figures(text, [*names, *state], log)
         print(f"attempt {attempt}, {solver}: ran to the end", flush=True)
+        if judge:
+            judge(found, log)
         for name in names:
             emit(name, found[name])
         return

@@ -1,23 +1,22 @@
 # ============================================================================
-# test_bench_trim.py : trim command bench, attempts and figures
+# test_bench_trim.py : trim command bench, attempts and checks
 # ============================================================================
-# ngspice is not run here: simulate() is replaced by canned log texts, in the
-# form that the deck's .control block prints them.
+# ngspice is not run here: simulate() returns records from tests/cases.
+
+from pathlib import Path
 
 import pytest
 
 from meas import bench_trim
 from meas.report import MeasureError
 
-FINISHED = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-offset_raw_mv = 0.34069
-offset_mv = 0.340692
-code = 32
-lsb_mv = 0.511318
-"""
-STOPPED = """doAnalyses: TRAN:  Timestep too small; time = 8.08595e-06, timestep = 6.25e-19
-transient ended at 8.08595E-06 s
-"""
+CASES = Path(__file__).parent / "cases"
+FINISHED = (CASES / "trim_finished.log").read_text()
+STOPPED = (CASES / "trim_stopped.log").read_text()
+
+
+def record(name):
+    return (CASES / f"trim_{name}.log").read_text()
 
 
 def attempts(monkeypatch, tmp_path, texts):
@@ -34,39 +33,47 @@ def attempts(monkeypatch, tmp_path, texts):
     return seen
 
 
+# ----------------------------------------------------------------------------
+# Figures of a finished run
+# ----------------------------------------------------------------------------
 def test_first_attempt_gives_the_figures(monkeypatch, tmp_path, capsys):
     seen = attempts(monkeypatch, tmp_path, [(FINISHED, 0)])
     out = capsys.readouterr().out
-    assert seen == [""]
-    assert "offset_mv = 0.340692" in out
-    assert "code = 32" in out
-    assert "attempt 1, sparse solver: ran to the end" in out
+    assert seen == [".option klu\n"]
+    assert "attempt 1, KLU: ran to the end" in out
+    assert "offset_raw_mv = 0.183284" in out
+    assert "offset_mv = -0.347538" in out
+    assert "code = 31" in out
+    assert "lsb_mv = 0.51248" in out
 
 
-def test_a_stopped_transient_is_run_again_with_klu(monkeypatch, tmp_path, capsys):
-    seen = attempts(monkeypatch, tmp_path, [(STOPPED, 1), (FINISHED, 0)])
+def test_the_checks_are_not_emitted(monkeypatch, tmp_path, capsys):
+    attempts(monkeypatch, tmp_path, [(FINISHED, 0)])
     out = capsys.readouterr().out
-    assert seen == ["", ".option klu\n"]
-    assert "attempt 1, sparse solver: ngspice stopped at 8.08595E-06 s" in out
-    assert "attempt 2, KLU: ran to the end" in out
-    assert "offset_raw_mv = 0.34069" in out
+    assert "repeat_mv" not in out
+    assert "unsure" not in out
 
 
-def test_a_run_stopped_in_every_attempt_fails(monkeypatch, tmp_path):
-    with pytest.raises(MeasureError, match="all 5 attempts"):
-        attempts(monkeypatch, tmp_path, [(STOPPED, 1)] * 5)
+# ----------------------------------------------------------------------------
+# Attempts
+# ----------------------------------------------------------------------------
+def test_a_stopped_transient_is_run_again_with_the_sparse_solver(monkeypatch, tmp_path, capsys):
+    seen = attempts(monkeypatch, tmp_path, [(STOPPED, 0), (FINISHED, 0)])
+    out = capsys.readouterr().out
+    assert seen == [".option klu\n", ""]
+    assert "attempt 1, KLU: ngspice stopped at 8.14268E-06 s" in out
+    assert "attempt 2, sparse solver: ran to the end" in out
+    assert "offset_raw_mv = 0.183284" in out
 
 
-def test_the_last_attempt_adds_node_capacitance(monkeypatch, tmp_path, capsys):
-    seen = attempts(monkeypatch, tmp_path, [(STOPPED, 1)] * 4 + [(FINISHED, 0)])
-    assert seen[-1] == ".option klu cshunt=1e-13\n"
-    assert "attempt 5, KLU and 100 fF on every node: ran to the end" in capsys.readouterr().out
+def test_no_attempt_adds_node_capacitance():
+    assert all("cshunt" not in options for _, options in bench_trim.ATTEMPTS)
 
 
-def test_an_unsettled_decision_is_not_retried(monkeypatch, tmp_path):
-    text = "CMP not settled at 1 of the six reads\n"
-    with pytest.raises(MeasureError, match="CMP not settled"):
-        attempts(monkeypatch, tmp_path, [(text, 0), (FINISHED, 0)])
+def test_a_run_stopped_in_every_attempt_fails(monkeypatch, tmp_path, capsys):
+    with pytest.raises(MeasureError, match="all 3 attempts"):
+        attempts(monkeypatch, tmp_path, [(STOPPED, 0)] * 3)
+    assert "offset" not in capsys.readouterr().out
 
 
 def test_a_failed_run_without_a_stop_is_not_retried(monkeypatch, tmp_path):
@@ -74,12 +81,68 @@ def test_a_failed_run_without_a_stop_is_not_retried(monkeypatch, tmp_path):
         attempts(monkeypatch, tmp_path, [("Error: unknown subckt: channel\n", 1), (FINISHED, 0)])
 
 
+# ----------------------------------------------------------------------------
+# Broken records
+# ----------------------------------------------------------------------------
+def test_an_unsettled_decision_fails(monkeypatch, tmp_path, capsys):
+    with pytest.raises(MeasureError, match="CMP not settled at 2 of the six reads"):
+        attempts(monkeypatch, tmp_path, [(record("unsettled"), 0), (FINISHED, 0)])
+    assert "offset" not in capsys.readouterr().out
+
+
+def test_a_raw_offset_that_moved_fails(monkeypatch, tmp_path, capsys):
+    with pytest.raises(MeasureError, match="did not repeat.*0.0646 mV apart"):
+        attempts(monkeypatch, tmp_path, [(record("not_repeated"), 0)])
+    assert "offset" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("repeat, passes", [(0.049, True), (-0.049, True),
+                                            (0.051, False), (-0.051, False)])
+def test_the_repeat_bound_holds_in_both_directions(monkeypatch, tmp_path, repeat, passes):
+    text = FINISHED.replace("repeat_mv = -0.0005934", f"repeat_mv = {repeat}")
+    if passes:
+        attempts(monkeypatch, tmp_path, [(text, 0)])
+    else:
+        with pytest.raises(MeasureError, match="did not repeat"):
+            attempts(monkeypatch, tmp_path, [(text, 0)])
+
+
+def test_a_code_between_codes_fails(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError, match="code 31.5 is not one of the 64 codes"):
+        attempts(monkeypatch, tmp_path, [(record("half_code"), 0)])
+
+
+def test_a_code_past_the_range_fails(monkeypatch, tmp_path):
+    text = FINISHED.replace("code = 31", "code = 64")
+    with pytest.raises(MeasureError, match="code 64 is not one"):
+        attempts(monkeypatch, tmp_path, [(text, 0)])
+
+
+def test_a_garbled_record_fails(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError, match="2 lines for offset_mv"):
+        attempts(monkeypatch, tmp_path, [(record("garbled"), 0)])
+
+
 def test_a_missing_figure_fails(monkeypatch, tmp_path):
-    text = FINISHED.replace("lsb_mv = 0.511318\n", "")
+    text = FINISHED.replace("lsb_mv = 0.51248\n", "")
     with pytest.raises(MeasureError, match="0 lines for lsb_mv"):
         attempts(monkeypatch, tmp_path, [(text, 0)])
 
 
+def test_a_missing_check_fails(monkeypatch, tmp_path):
+    text = FINISHED.replace("unsure = 0\n", "")
+    with pytest.raises(MeasureError, match="0 lines for unsure"):
+        attempts(monkeypatch, tmp_path, [(text, 0)])
+
+
+def test_a_failed_measure_fails(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError, match="ngspice reported an error"):
+        attempts(monkeypatch, tmp_path, [(record("measure_failed"), 0)])
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
 def test_the_deck_is_built_on_the_header_and_netlist(monkeypatch, tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt sample 3\n.option seed=3\n")
@@ -88,4 +151,5 @@ def test_the_deck_is_built_on_the_header_and_netlist(monkeypatch, tmp_path):
     deck = bench_trim.deck_text(".option klu\n")
     assert deck.startswith("* tt sample 3\n.option seed=3\n.option klu\n.include \"")
     assert "$ROOT" not in deck
+    assert "cshunt" not in deck
     assert deck.rstrip().endswith(".end")
