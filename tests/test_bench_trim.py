@@ -39,7 +39,7 @@ def attempts(monkeypatch, tmp_path, texts):
 def test_first_attempt_gives_the_figures(monkeypatch, tmp_path, capsys):
     seen = attempts(monkeypatch, tmp_path, [(FINISHED, 0)])
     out = capsys.readouterr().out
-    assert seen == [".option klu\n"]
+    assert seen == [".option klu trtol=10\n"]
     assert "attempt 1, KLU: ran to the end" in out
     assert "offset_raw_mv = 0.183284" in out
     assert "offset_mv = -0.347538" in out
@@ -60,7 +60,7 @@ def test_the_checks_are_not_emitted(monkeypatch, tmp_path, capsys):
 def test_a_stopped_transient_is_run_again_with_the_sparse_solver(monkeypatch, tmp_path, capsys):
     seen = attempts(monkeypatch, tmp_path, [(STOPPED, 0), (FINISHED, 0)])
     out = capsys.readouterr().out
-    assert seen == [".option klu\n", ""]
+    assert seen == [".option klu trtol=10\n", ""]
     assert "attempt 1, KLU: ngspice stopped at 8.14268E-06 s" in out
     assert "attempt 2, sparse solver: ran to the end" in out
     assert "offset_raw_mv = 0.183284" in out
