@@ -46,7 +46,7 @@ N -400 120 220 120 {lab=V1}
 N 220 0 220 120 {lab=V1}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=M2 l=1u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {second stage 7.5 uA,
+T {second stage 6.9 uA,
 weak inversion for gm2} 270 45 0 0 0.15 0.15 {}
 N 260 -140 260 -30 {lab=VPH}
 N 260 0 280 0 {lab=VPH}
@@ -78,8 +78,8 @@ N 540 -30 520 -30 {lab=VPH}
 N 520 30 520 80 {lab=GPL}
 N 520 80 780 80 {lab=GPL}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 0 0 0 {name=MUPL l=2u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {class-AB source 19 uA} 790 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 0 0 0 {name=MUPL l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {class-AB source 13 uA} 790 45 0 0 0.15 0.15 {}
 N 740 0 700 0 {lab=LB}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l3 lab=LB}
 N 780 -140 780 -30 {lab=VPH}
@@ -109,15 +109,15 @@ N 780 430 780 550 {lab=SPL}
 N 780 500 860 500 {lab=SPL}
 C {devices/lab_pin.sym} 860 500 0 1 {name=l10 lab=SPL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 580 0 0 {name=MSPL l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {signal sink 19 uA} 790 625 0 0 0.15 0.15 {}
+T {signal sink 13 uA} 790 625 0 0 0.15 0.15 {}
 N 740 580 740 680 {lab=D2}
 N 780 580 800 580 {lab=VNH}
 N 800 580 800 610 {lab=VNH}
 N 800 610 780 610 {lab=VNH}
 N 780 610 780 740 {lab=VNH}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 0 0 0 {name=MUPH l=2u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {class-AB source 19 uA} 1050 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 0 0 0 {name=MUPH l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {class-AB source 13 uA} 1050 45 0 0 0.15 0.15 {}
 N 1000 0 960 0 {lab=LB}
 C {devices/lab_pin.sym} 960 0 0 0 {name=l11 lab=LB}
 N 1040 -140 1040 -30 {lab=VPH}
@@ -138,7 +138,7 @@ N 1040 250 1040 550 {lab=SPH}
 N 1040 500 1120 500 {lab=SPH}
 C {devices/lab_pin.sym} 1120 500 0 1 {name=l15 lab=SPH}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 580 0 0 {name=MSPH l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {signal sink 19 uA} 1050 625 0 0 0.15 0.15 {}
+T {signal sink 13 uA} 1050 625 0 0 0.15 0.15 {}
 N 1000 580 1000 680 {lab=D2}
 N 1040 580 1060 580 {lab=VNH}
 N 1060 580 1060 610 {lab=VNH}
@@ -157,8 +157,8 @@ N 1320 -30 1300 -30 {lab=VPH}
 N 1300 30 1300 80 {lab=GPH}
 N 1300 80 1040 80 {lab=GPH}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1540 0 0 0 {name=MUNH l=2u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {class-AB source 19 uA} 1570 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 0 0 0 {name=MUNH l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {class-AB source 13 uA} 1570 45 0 0 0.15 0.15 {}
 N 1520 0 1480 0 {lab=LA}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l17 lab=LA}
 N 1560 -140 1560 -30 {lab=VPH}
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 1640 500 0 1 {name=l21 lab=GNH}
 N 1820 550 1820 525 {lab=GNH}
 N 1820 525 1560 525 {lab=GNH}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 580 0 0 {name=MSNH l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {signal sink 19 uA} 1570 625 0 0 0.15 0.15 {}
+T {signal sink 13 uA} 1570 625 0 0 0.15 0.15 {}
 N 1520 580 1520 680 {lab=D2}
 N 1560 580 1580 580 {lab=VNH}
 N 1580 580 1580 610 {lab=VNH}
@@ -197,8 +197,8 @@ N 1840 580 1840 610 {lab=VNH}
 N 1840 610 1820 610 {lab=VNH}
 N 1820 610 1820 740 {lab=VNH}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2060 0 0 0 {name=MUNL l=2u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {class-AB source 19 uA} 2090 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2060 0 0 0 {name=MUNL l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {class-AB source 13 uA} 2090 45 0 0 0.15 0.15 {}
 N 2040 0 2000 0 {lab=LA}
 C {devices/lab_pin.sym} 2000 0 0 0 {name=l23 lab=LA}
 N 2080 -140 2080 -30 {lab=VPH}
@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 2160 500 0 1 {name=l30 lab=GNL}
 N 2340 550 2340 525 {lab=GNL}
 N 2340 525 2080 525 {lab=GNL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2060 580 0 0 {name=MSNL l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {signal sink 19 uA} 2090 625 0 0 0.15 0.15 {}
+T {signal sink 13 uA} 2090 625 0 0 0.15 0.15 {}
 N 2040 580 2040 680 {lab=D2}
 N 2080 580 2100 580 {lab=VNH}
 N 2100 580 2100 610 {lab=VNH}
@@ -525,7 +525,7 @@ N -20 3000 -20 3030 {lab=VNH}
 N -20 3030 0 3030 {lab=VNH}
 N 0 3030 0 3140 {lab=VNH}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 2340 0 0 {name=MUR l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 2340 0 0 {name=MUR l=2u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {class-AB source at 1/5,
 the gate node's balance} 270 2385 0 0 0.15 0.15 {}
 N 220 2340 180 2340 {lab=LB}
@@ -627,6 +627,26 @@ N 1740 2310 1720 2310 {lab=VPH}
 N 1720 2370 1720 2970 {lab=GAP}
 N 1720 2550 1800 2550 {lab=GAP}
 C {devices/lab_pin.sym} 1800 2550 0 1 {name=l79 lab=GAP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1840 2280 0 0 {name=MGHE l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1820 2280 1780 2280 {lab=ENA_B}
+C {devices/lab_pin.sym} 1780 2280 0 0 {name=l222 lab=ENA_B}
+N 1860 2200 1860 2250 {lab=VPH}
+N 1860 2280 1880 2280 {lab=VPH}
+N 1880 2280 1880 2250 {lab=VPH}
+N 1880 2250 1860 2250 {lab=VPH}
+N 1860 2310 1860 2410 {lab=GHE}
+C {devices/lab_wire.sym} 1860 2360 0 0 {name=l225 lab=GHE}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1840 2440 0 0 {name=MGHD l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {guard held off from
+ENA to DRV, its load
+starts before its
+mirror} 1870 2490 0 0 0.15 0.15 {}
+N 1820 2440 1780 2440 {lab=DRV}
+C {devices/lab_pin.sym} 1780 2440 0 0 {name=l223 lab=DRV}
+N 1860 2440 1980 2440 {lab=VPH}
+C {devices/lab_pin.sym} 1980 2440 0 1 {name=l224 lab=VPH}
+N 1860 2470 1860 2550 {lab=GAP}
+N 1800 2550 1860 2550 {lab=GAP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 3000 0 0 {name=MGLP l=8u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {1.9 uA load, trips
 40 mV below VPL} 1730 3045 0 0 0.15 0.15 {}
@@ -782,8 +802,8 @@ N 2900 -140 4300 -140 {lab=VPH}
 C {devices/lab_pin.sym} 2900 -140 0 0 {name=l200 lab=VPH}
 N 2900 740 4300 740 {lab=VNH}
 C {devices/lab_pin.sym} 2900 740 0 0 {name=l201 lab=VNH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3040 0 0 0 {name=MFUPL l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fixed source 25 uA} 3070 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3040 0 0 0 {name=MFUPL l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fixed source 5 uA} 3070 45 0 0 0.15 0.15 {}
 N 3020 0 2980 0 {lab=IB}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l202 lab=IB}
 N 3060 -140 3060 -30 {lab=VPH}
@@ -793,9 +813,9 @@ N 3080 -30 3060 -30 {lab=VPH}
 N 3060 30 3060 110 {lab=GPL}
 N 3060 110 3140 110 {lab=GPL}
 C {devices/lab_pin.sym} 3140 110 0 1 {name=l203 lab=GPL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3040 580 0 0 {name=MFSPL l=8u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {fixed sink 25 uA,
-keeps it above IHO} 3070 625 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3040 580 0 0 {name=MFSPL l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed sink 5 uA, above
+the 1 uA IHO injects} 3070 625 0 0 0.15 0.15 {}
 N 3020 580 2980 580 {lab=BN}
 C {devices/lab_pin.sym} 2980 580 0 0 {name=l204 lab=BN}
 N 3060 580 3080 580 {lab=VNH}
@@ -805,8 +825,8 @@ N 3060 610 3060 740 {lab=VNH}
 N 3060 550 3060 500 {lab=SPL}
 N 3060 500 3140 500 {lab=SPL}
 C {devices/lab_pin.sym} 3140 500 0 1 {name=l205 lab=SPL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 0 0 0 {name=MFUPH l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fixed source 25 uA} 3330 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 0 0 0 {name=MFUPH l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fixed source 5 uA} 3330 45 0 0 0.15 0.15 {}
 N 3280 0 3240 0 {lab=IB}
 C {devices/lab_pin.sym} 3240 0 0 0 {name=l206 lab=IB}
 N 3320 -140 3320 -30 {lab=VPH}
@@ -816,9 +836,9 @@ N 3340 -30 3320 -30 {lab=VPH}
 N 3320 30 3320 110 {lab=GPH}
 N 3320 110 3400 110 {lab=GPH}
 C {devices/lab_pin.sym} 3400 110 0 1 {name=l207 lab=GPH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 580 0 0 {name=MFSPH l=8u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {fixed sink 25 uA,
-keeps it above IHO} 3330 625 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 580 0 0 {name=MFSPH l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed sink 5 uA, above
+the 1 uA IHO injects} 3330 625 0 0 0.15 0.15 {}
 N 3280 580 3240 580 {lab=BN}
 C {devices/lab_pin.sym} 3240 580 0 0 {name=l208 lab=BN}
 N 3320 580 3340 580 {lab=VNH}
@@ -828,8 +848,8 @@ N 3320 610 3320 740 {lab=VNH}
 N 3320 550 3320 500 {lab=SPH}
 N 3320 500 3400 500 {lab=SPH}
 C {devices/lab_pin.sym} 3400 500 0 1 {name=l209 lab=SPH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3560 0 0 0 {name=MFUNH l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fixed source 25 uA} 3590 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3560 0 0 0 {name=MFUNH l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fixed source 5 uA} 3590 45 0 0 0.15 0.15 {}
 N 3540 0 3500 0 {lab=IB}
 C {devices/lab_pin.sym} 3500 0 0 0 {name=l210 lab=IB}
 N 3580 -140 3580 -30 {lab=VPH}
@@ -839,9 +859,9 @@ N 3600 -30 3580 -30 {lab=VPH}
 N 3580 30 3580 110 {lab=SNH}
 N 3580 110 3660 110 {lab=SNH}
 C {devices/lab_pin.sym} 3660 110 0 1 {name=l211 lab=SNH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3560 580 0 0 {name=MFSNH l=8u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {fixed sink 25 uA,
-keeps it above IHO} 3590 625 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3560 580 0 0 {name=MFSNH l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed sink 5 uA, above
+the 1 uA IHO injects} 3590 625 0 0 0.15 0.15 {}
 N 3540 580 3500 580 {lab=BN}
 C {devices/lab_pin.sym} 3500 580 0 0 {name=l212 lab=BN}
 N 3580 580 3600 580 {lab=VNH}
@@ -851,8 +871,8 @@ N 3580 610 3580 740 {lab=VNH}
 N 3580 550 3580 500 {lab=GNH}
 N 3580 500 3660 500 {lab=GNH}
 C {devices/lab_pin.sym} 3660 500 0 1 {name=l213 lab=GNH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3820 0 0 0 {name=MFUNL l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fixed source 25 uA} 3850 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3820 0 0 0 {name=MFUNL l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fixed source 5 uA} 3850 45 0 0 0.15 0.15 {}
 N 3800 0 3760 0 {lab=IB}
 C {devices/lab_pin.sym} 3760 0 0 0 {name=l214 lab=IB}
 N 3840 -140 3840 -30 {lab=VPH}
@@ -862,9 +882,9 @@ N 3860 -30 3840 -30 {lab=VPH}
 N 3840 30 3840 110 {lab=SNL}
 N 3840 110 3920 110 {lab=SNL}
 C {devices/lab_pin.sym} 3920 110 0 1 {name=l215 lab=SNL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3820 580 0 0 {name=MFSNL l=8u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {fixed sink 25 uA,
-keeps it above IHO} 3850 625 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3820 580 0 0 {name=MFSNL l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed sink 5 uA, above
+the 1 uA IHO injects} 3850 625 0 0 0.15 0.15 {}
 N 3800 580 3760 580 {lab=BN}
 C {devices/lab_pin.sym} 3760 580 0 0 {name=l216 lab=BN}
 N 3840 580 3860 580 {lab=VNH}
@@ -874,7 +894,7 @@ N 3840 610 3840 740 {lab=VNH}
 N 3840 550 3840 500 {lab=GNL}
 N 3840 500 3920 500 {lab=GNL}
 C {devices/lab_pin.sym} 3920 500 0 1 {name=l217 lab=GNL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4080 0 0 0 {name=MFUR l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4080 0 0 0 {name=MFUR l=4u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {replica at 1/5} 4110 45 0 0 0.15 0.15 {}
 N 4060 0 4020 0 {lab=IB}
 C {devices/lab_pin.sym} 4020 0 0 0 {name=l218 lab=IB}
@@ -885,7 +905,7 @@ N 4120 -30 4100 -30 {lab=VPH}
 N 4100 30 4100 110 {lab=YR}
 N 4100 110 4180 110 {lab=YR}
 C {devices/lab_pin.sym} 4180 110 0 1 {name=l219 lab=YR}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4080 580 0 0 {name=MFSR l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4080 580 0 0 {name=MFSR l=8u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {replica at 1/5} 4110 625 0 0 0.15 0.15 {}
 N 4060 580 4020 580 {lab=BN}
 C {devices/lab_pin.sym} 4020 580 0 0 {name=l220 lab=BN}
