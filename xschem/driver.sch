@@ -560,6 +560,21 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 500 3000 0 0 {name=MIRS l=8u w=1u ng=1 m=1 model=
 T {1.25 uA pull-down of V1R} 530 3045 0 0 0.15 0.15 {}
 N 480 3000 440 3000 {lab=BN}
 C {devices/lab_pin.sym} 440 3000 0 0 {name=l68 lab=BN}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2640 0 0 {name=MPARK l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {parks YR after DRV,
+when V1R drives nothing
+and YR would drift} 430 2690 0 0 0.15 0.15 {}
+N 380 2640 340 2640 {lab=DRV_B}
+C {devices/lab_pin.sym} 340 2640 0 0 {name=l226 lab=DRV_B}
+N 420 2610 420 2580 {lab=VPH}
+N 420 2580 460 2580 {lab=VPH}
+C {devices/lab_pin.sym} 460 2580 0 1 {name=l227 lab=VPH}
+N 420 2640 440 2640 {lab=VPH}
+N 440 2640 440 2610 {lab=VPH}
+N 440 2610 420 2610 {lab=VPH}
+N 420 2670 420 2760 {lab=YR}
+C {devices/lab_pin.sym} 420 2760 0 1 {name=l228 lab=YR}
 N 520 3000 540 3000 {lab=VNH}
 N 540 3000 540 3030 {lab=VNH}
 N 540 3030 520 3030 {lab=VNH}
