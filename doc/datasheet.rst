@@ -162,6 +162,13 @@ from their schematics, "schematic" has every cell from its schematic, and
      - -86.7 dB
      - -84.8 dB
      - extracted
+   * - THD, 20 kHz, 10 mW into 32 ohm
+     - four cycles after 0.2 ms, one run at tt
+     - at most -70 dB (aim -75 dB)
+     - -66.25 dB (missed)
+     -
+     -
+     - extracted
    * - Output noise
      - 20 Hz to 20 kHz, .noise, tt
      - at most 12 uVrms
@@ -483,23 +490,19 @@ whole sequence again.
 The items below are not met, or were not run, and are stated here so that
 an integrator can design around them.
 
-* The stretch target of -80 dB THD+N at 10 mW into 32 ohm is missed at
-  ss_cold (-78.7 dB), where the gain network's rppd voltage coefficient
-  sets the second harmonic. It gates nothing.
-* THD at 20 kHz and 10 mW into 32 ohm is -65.2 dB on the transistors at tt
-  (one run outside CI, ``make sweep-frequency``), 18.6 dB above the model.
-  The model has no late handover (thesis equation 36), which is the likely
-  cause, but the circuit was not analysed further at that frequency. No
-  row holds the channel at 20 kHz.
+* The stretch target of -80 dB THD+N at 10 mW into 32 ohm was missed at
+  ss_cold (-78.7 dB) in the run of section 4, where the mute switches set
+  the second harmonic. With the switches three times wider one run at
+  ss_cold gave -95.3 dB (2026-12-23, extracted core).
+* THD at 20 kHz and 10 mW into 32 ohm is -66.25 dB at tt with the core
+  extracted (project row, at most -70 dB, pending). Lowering the handover
+  current to 5 uA improved it to -79.9 dB on the schematic in a trial
+  circuit, which is not in this release.
 * The model is fitted at one corner and load at a time. Into 16 ohm its
   fit needs the clipped ends of the DC sweep left out, which the sweep
   target does and the model bench does not. Into 32 ohm it clips at
   1.39 V against the transistors' 1.12 V, so its THD+N curve above about
   20 mW is optimistic.
-* One planted fault (the class-AB idle reference at L = 2 um) is not
-  counted as caught: it raises the model's quiescent power to 33 mW at tt,
-  but the model bench gives no figure at ff_hot under it. It is a listed
-  miss in ``signoff/pending``.
 * The sequencer's own supply current is not in the quiescent power, since
   the logic runs in d_cosim.
 * Outside CI, the clip bench at one crossing of the ranges (X7 in

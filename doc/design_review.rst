@@ -275,3 +275,184 @@ reading of the repairs for F1 and F2 is entered as G1 to G4.
      - minor
      - The low devices grew to 1160 um (pMOS) and 270 um (nMOS).
      - row ``low_stage_drive`` of the drawn core, corner ss_hot
+
+4. Review of the drawn core and the release
+-------------------------------------------
+
+The release with its drawn output core, model, sequencer checks, flow and
+planted faults was read as layout, extracted netlists, sheets, benches and
+model, and run outside CI. Every specification row that was run met its
+limit. The findings below are what failed or what no row saw. The plan's
+amendments were reviewed once more, and those findings are entered as V1 to
+V5. Cases marked *open* are not repaired in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - D1
+     - Each output finger left through a 0.29 um Metal2 neck. At 60 mA the
+       high nMOS neck carried 17 times the 2 mA/um of the technology LEF
+       (high pMOS 6.9, low nMOS 5.7, low pMOS 1.8 times).
+     - serious
+     - *open*; a repair was built and run, see the paragraph after the table
+     - none in this release
+   * - D2
+     - A clip at ff_hot was followed by a 3.1 MHz oscillation growing to
+       69 mV peak to peak for 50 us; at ss_cold 2.6 MHz rang for 12 us.
+     - serious
+     - *open*; a repair was built and run, see the paragraph after the table
+     - none in this release
+   * - D3
+     - The thd, clip, trim and model decks put 100 fF on every node and the
+       comparator deck 10 fF, so THD+N was the same to 0.001 dB with the
+       core extracted or schematic.
+     - serious
+     - *open*; a repair was built and run, see the paragraph after the table
+     - none in this release
+   * - D4
+     - The model's THD at 10 kHz and 20 kHz is 13 to 19 dB better than the
+       transistors', because its handover has no dynamics.
+     - serious
+     - *open*
+     - model rows at 10 kHz, pending
+   * - D5
+     - Six benches give a figure on a broken circuit.
+     - serious
+     - *open*
+     - pending
+   * - D17
+     - With 1 nF on OUT the channel oscillated at 4.5 to 6 MHz while the
+       loop bench read 71 deg at OUT.
+     - serious
+     - *open*; a repair was built and run, see the paragraph after the table
+     - none in this release
+   * - D6
+     - The stereo crosstalk is a divider's arithmetic.
+     - minor
+     - *open*
+     - stereo make target
+   * - D7
+     - The idle-reference fault was not caught: the model bench stopped at
+       ff_hot on the faulted loop.
+     - minor
+     - The bench prints the idle power first and returns normally after a
+       failed fit.
+     - fault ``driver_idle_reference``, caught at every corner (2.6 to
+       57 mW)
+   * - D8
+     - The handover was routed by a small channel router.
+     - minor
+     - *open*; a repair was built and run, see the paragraph after the table
+     - none in this release
+   * - D9
+     - Handover loads side by side without dummies; replicas of narrow
+       single fingers beside their arrays.
+     - minor
+     - *open*; a repair was built and run, see the paragraph after the table
+     - none in this release
+   * - D10
+     - The driver and comparator sheets cannot be followed.
+     - minor
+     - *open*
+     - pending
+   * - D11
+     - Bench fidelity of enable, trim and loop.
+     - minor
+     - *open*
+     - pending
+   * - D12
+     - 192 over-voltage warnings of the rppd X115 in the thd deck at slow
+       and hot with low rails.
+     - minor
+     - Not a fault. The kit rates rppd by current only (1.2 mA/um), and
+       its model card sets no vmax. In the repair below the nulling resistor saw 2.70 V to its
+       body in the operating point and 2.89 V in a rail-to-rail gate
+       transient; the warnings come from unconverged Newton iterations
+       before the operating point and none from the transient.
+     - one run at ss, 85 C, low rails
+   * - D13
+     - EN falling at a tone peak steps the load to zero within 6 ns.
+     - minor
+     - *open*
+     - datasheet, pending
+   * - D14
+     - The system bench resamples and misses an 80 ns spike.
+     - minor
+     - *open*
+     - pending
+   * - D15
+     - The power-down draw is averaged just after the rails ramp.
+     - minor
+     - *open*
+     - pending
+   * - D16
+     - Low rails before high rails draw 2.43 mA from VPL.
+     - minor
+     - *open*
+     - datasheet, pending
+   * - D18
+     - VPH is rejected by only 69 dB at 217 Hz.
+     - minor
+     - *open*
+     - datasheet, pending
+   * - V1
+     - The second harmonic at 10 mW comes from the mute switches, whose
+       on-resistance moved 130 to 143 ohm at ss_cold, not from the rppd.
+     - serious
+     - Switches three times wider (120/0.45 nMOS, 240/0.45 pMOS). THD+N at
+       10 mW into 32 ohm at ss_cold went from -78.7 to -95.3 dB; the model's
+       gain-network coefficient is described as the switches'.
+     - THD+N rows and the stretch row
+   * - V2
+     - Hold points at full current cannot be reached at ss_cold.
+     - minor
+     - *open*; a repair was built and run, see the paragraph after the table
+     - none in this release
+   * - V3
+     - The peak output current reaches 71 mA; the 16 ohm ramp stopped below
+       the ff_hot clip.
+     - minor
+     - *open*; a repair was built and run, see the paragraph after the table
+     - none in this release
+   * - V4
+     - An ordered shutdown neither fits the sequencer nor removes the click.
+     - minor
+     - *open* (datasheet statement)
+     - pending
+   * - V5
+     - The handover current leaves no margin at 20 kHz by equation 36 of
+       the thesis.
+     - minor
+     - The premise did not hold: THD at 20 kHz falls as IHO is lowered.
+       IHO stays 10 uA in this release; see the paragraph after the table
+     - row ``thd_20khz_10mw_32ohm``, pending
+
+A repair of D1, D2, D3, D8, D9, D12, D17, V2, V3 and V5 was built and run
+on 2026-12-23 (``signoff run signoff/hpdrv.toml --only spec`` on 8 cores,
+05:04 to 06:52 UTC, and ``signoff run signoff/core.toml``) and is not in
+this release, because its channel runs take about 100 minutes of CI on 8
+cores and 730 CPU-minutes, against the 120 minutes that CI allows. It held:
+the output devices in 200 fingers with metal for 75 mA (density ratio
+0.962, core configuration SIGNOFF PASS), lsup with active pull-ups and no
+added node capacitance in any deck, inner Miller capacitors of 6.8 pF with
+9.8 kohm lead resistors and CM1 of 33 pF, fixed 25 uA gate-node currents, a
+V1 catch, and IHO = 5 uA. The inner loop then had 58 to 62 deg into an open
+1 nF, the closed-loop step into 1 nF no ringing, the margin at 90 % of the
+clip level 63.7 deg at worst, THD+N at 10 mW into 32 ohm -91.4 to -98.1 dB,
+and THD at 20 kHz -71.9 dB at tt and -66.0 dB at ff_hot. It missed
+enable_quiet and enable_quiet_offset (26 to 33 mV at tt and ff_hot), the
+model's idle power at ff_hot (2.42 mW), and the trim rows at ss_cold (7 of
+30 samples failed the bench's repeat check by 0.065 to 0.085 mV), and the
+extracted 200-finger core (806 devices against about 130) made every
+channel run about three times slower.
+
+D12 was checked in the same work: the kit rates rppd by current only
+(1.2 mA/um), its model card sets no vmax, and the nulling resistor saw
+2.70 V to its body in the operating point at ss, 85 C with low rails; the
+warnings come from Newton iterations before the operating point converges.

@@ -328,3 +328,72 @@ A faulted channel that cannot deliver the tone
    power reads 2.6 to 57 mW over the three corners (``signoff run
    signoff/hpdrv.toml --only faults``, 2026-12-23), so the fault is caught at
    every corner.
+
+5. Repair of the release review, not in this release
+-----------------------------------------------------
+
+The entries below were met while the repairs of the release review were
+built and run on 2026-12-23 (``doc/design_review.rst``, section 4). That
+circuit is not in this release.
+
+Gate-drive currents scaled with the handover current
+   Raising IHO to 30 uA with every gate-node source and sink tripled to stay
+   above it tripled gm2 and the class-AB gain: the loop through CM1 fell to
+   -25 deg (a 645 mV limit cycle) and the class-AB sense loop to 11 deg.
+   The gate nodes now carry fixed 25 uA sources and sinks from the bias
+   beside 19 uA class-AB sources.
+
+Loop through CM1 ringing with 1 nF on OUT
+   With 1 nF the output pole gm3/CL fell below the crossover gm2/CM2 of the
+   loop that closes through CM1 around stage 2 and the output devices
+   (-8 deg, 5.06 MHz, 28 mV peak to peak). The inner Miller capacitors are
+   6.8 pF with 9.8 kohm lead resistors, and CM1 is 33 pF to keep the
+   16 ohm margin above 55 deg.
+
+V1 wound to VNH in a positive clip
+   In a positive clip V1 went to -1.43 V and the class-AB output LB to
+   1.0 V, and recovery took 14 to 23 us. A catch two VSG below VPH holds V1
+   at -0.54 V and cut one recovery from 14.4 to 10.7 us.
+
+DC sweep past -VSW
+   The loop bench's DC sweep to the clip level found no operating point
+   past -VSW, in 50 mV steps or started from the clipped end. A 200 us ramp
+   of IN finds the clip level instead.
+
+Handover glitches that grow with IHO
+   At 20 kHz and 10 mW into 32 ohm, THD was -67.3, -61.1 and -56.2 dB at
+   IHO = 10, 20 and 30 uA (tt, schematic, 2 pF inner Miller). A larger tail
+   turns the incoming low device on faster than the outgoing high device
+   turns off, and the overlap steps OUT backwards by up to 13 mV. At 5 uA
+   THD was -79.9 dB (-77.7 dB at ss_cold), so the slew limit of equation 36
+   of the thesis does not bind there, and IHO is 5 uA.
+
+Offset step after a clip (open)
+   At tt and ss_cold the output offset moves by about +/-2.7 mV after a
+   negative clip and keeps it until the next clip, so OUT is not within 1 %
+   of -IN at the end of the clip bench's window. The static operating point
+   is unique and lies between the two states; the DAC, the level shifters
+   and self-heating of the rppd were ruled out. The cause is not found.
+
+Trim sample cost
+   A trim sample took about two minutes of CPU. Most time points fall on
+   the edges, so shorter settled stretches save little: with DRIVE 10 us
+   after ENA, 2.5 us a bit and 3 us a state the transient ends at 63 us in
+   place of 132 us, and a sample takes 85 to 115 s. The first read waits
+   until 36 us, because the DAC reference slews for about 27 us after ENA
+   at ss_cold.
+
+Comparator search stopping at the clock edge
+   Without the 10 fF shunt, one mismatch sample in 30 at ff_hot stopped at
+   the clock edge on a bias node at rest, and the stopped sample moved with
+   the solver (default, KLU, a 2 ns step limit). The comparator bench runs
+   a stopped search again under the next solver.
+
+Channel runs three times slower with a 200-finger core
+   Drawing each output device in 200 fingers, so that each replica is one
+   finger of its device's own width, extracted the core as 806 devices
+   against about 130. Every channel bench ran about three times slower, and
+   the specification alone took 107 minutes on 8 cores (730 CPU-minutes),
+   too close to the 120 minutes of CI once the planted faults are added. The
+   fingers are to be drawn as a few multi-finger devices with the replica
+   between them.

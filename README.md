@@ -51,7 +51,7 @@ circuit and the source of its netlist.
 | outstage | low (VPL/VNL) and high (VPH/VNH) common-source stages, inner Miller capacitors; drawn |
 | handover | two pairs against +VSW and -VSW, IHO = 10 uA each; drawn |
 | vswitch | rppd dividers, VSW = 2/3 VLV, cut by ENA while disabled |
-| fbnet | Rin, Rf and the mute switches |
+| fbnet | Rin, Rf and the mute switches (120/0.45 um nMOS, 240/0.45 um pMOS) |
 | trimdac | 6-bit offset-binary current DAC, 50 nA a unit, every weight from separate unit instances |
 | comparator | preamplifier, regenerative latch and SR latch |
 | lsup, lsdown | level shifters between the sequencer rail and +/-VHV |
@@ -125,13 +125,28 @@ The planted faults are in `tests/faults/`. In the same run four were caught
 by their rows: the sequencer's comparator sense (sequencer bench), the
 layout's replica width (LVS), the V1 hold replica (enable_quiet_offset) and
 the comparator pair (comparator_offset_sigma at ff_hot). The class-AB idle
-reference fault, which moves the model's fitted quiescent power to 33 mW at
-tt, is a listed miss in `signoff/pending`: at ff_hot the model bench's fit
-stops on the faulted loop and gives no figure, which signoff counts as an
-error rather than a catch.
+reference fault was not counted then, because the model bench stopped on
+the faulted loop at ff_hot. The bench now prints the idle power before any
+loop fit and returns normally after a failed fit, and the fault reads 2.6 to
+57 mW of model idle power over the three corners (`signoff run
+signoff/hpdrv.toml --only faults`, 2026-12-23, before the switch change
+below).
 
-The stretch target of -80 dB at 10 mW into 32 ohm is missed at ss_cold
-(-78.7 dB); it gates nothing. In that run two of the 90 trim samples
+The mute switches of fbnet are now three times wider (120/0.45 um nMOS,
+240/0.45 um pMOS), because their on-resistance, which moves with the signal
+current, set the second harmonic at 10 mW. Single runs of this commit's
+netlists with the extracted core, one bench at one corner on 2026-12-23,
+gave: THD+N at 10 mW into 32 ohm at ss_cold -95.3 dB (was -78.7 dB), the
+16 ohm phase margin at ff_hot 58.1 deg at OUT = 0 (was 59.6 deg), and the
+model against the transistors at ss_cold 0.11 dB. A project row holds THD at
+20 kHz, 10 mW into 32 ohm (at most -70 dB, aim -75 dB); it reads -66.25 dB
+at tt and is pending with its attempts in `signoff/pending`. The other
+figures of the table are those of the a349489 run; this commit's own are
+those of its CI run.
+
+In the a349489 run the stretch target of -80 dB at 10 mW into 32 ohm was
+missed at ss_cold (-78.7 dB); with the wider switches it reads -95.3 dB
+there. In that run two of the 90 trim samples
 (ff_hot, samples 2 and 15) stopped at the stage-1 start-up and ran through
 in their second attempt, with KLU (`meas/bench_trim.py`).
 
