@@ -6,9 +6,8 @@
 .include $ROOT/spice/amp.spice
 .include $ROOT/spice/channel.spice
 
-* The handover lags the output at the top of the audio band: the pair's tail
-* current slews the low gate across its swing, so this deck has a step limit
-* of 1/1000 of a cycle.
+* Each handover crossing of a 20 kHz tone lasts well under a microsecond,
+* so the step limit is 1/1000 of a cycle.
 .option rshunt=1e12
 
 .param power     = {pout}
