@@ -284,8 +284,9 @@ planted faults was read as layout, extracted netlists, sheets, benches and
 model, and run outside CI. Every specification row that was run met its
 limit. The findings below are what failed or what no row saw. The plan's
 amendments were reviewed once more, and those findings are entered as V1 to
-V5. Cases marked *open* are not repaired yet and stand in
-``signoff/pending`` where a row or part covers them.
+V5. Cases marked *open* are not repaired yet. None of them has a row of
+the specification, so ``signoff/pending`` lists only the rows that miss;
+the cover given for an open case is the row or document planned for it.
 
 .. list-table::
    :header-rows: 1
@@ -312,9 +313,11 @@ V5. Cases marked *open* are not repaired yet and stand in
      - serious
      - The class-AB pull-up sense loop had about 26 deg with the high stage
        at -0.9 V into 32 ohm at ff_hot, and V1 wound to VNH in a positive
-       clip. The gate nodes carry fixed currents from the bias, so the
+       clip. The gate nodes carry fixed 5 uA currents from the bias, so the
        class-AB gain no longer scales with the handover current, and a
-       catch holds V1 two VSG below VPH.
+       catch holds V1 two VSG below VPH. The clip bench's own offset
+       estimate took one slope's loop lag (about 3 mV) as offset and
+       reported no recovery; it now fits the lag out.
      - rows ``clip_recovery``, ``clip_ringing``,
        ``phase_margin_full_32ohm`` and ``phase_margin_full_16ohm``
    * - D3
@@ -326,20 +329,22 @@ V5. Cases marked *open* are not repaired yet and stand in
        pull-downs, and no deck adds node capacitance. The remaining
        "timestep too small" stops name nodes at rest; the decks use step
        limits, and the trim and comparator benches run a stopped deck again
-       under another solver.
+       under another solver, never with added capacitance. Stage 1 lifts
+       its sink bias through start-up followers on the fold nodes, which
+       removed the trim bench's stop after ENA.
      - THD+N rows, extracted and schematic figures in the README
    * - D4
      - The model's THD at 10 kHz and 20 kHz is 13 to 19 dB better than the
        transistors', because its handover has no dynamics.
      - serious
      - *open*
-     - model rows at 10 kHz, pending
+     - model row ``thd_delta_10khz_db``, planned
    * - D5
      - Six benches give a figure on a broken circuit.
      - serious
      - The clip bench gives no recovery figure without a clip. The other
        benches are *open*.
-     - pending
+     - bench checks with broken records, planned
    * - D17
      - With 1 nF on OUT the channel oscillated at 4.5 to 6 MHz while the
        loop bench read 71 deg at OUT.
@@ -382,12 +387,12 @@ V5. Cases marked *open* are not repaired yet and stand in
      - The driver and comparator sheets cannot be followed.
      - minor
      - *open*
-     - pending
+     - device lines of the old and new netlists compared, planned
    * - D11
      - Bench fidelity of enable, trim and loop.
      - minor
      - *open*
-     - pending
+     - bench checks with broken records, planned
    * - D12
      - 192 over-voltage warnings of the rppd X115 in the thd deck at slow
        and hot with low rails.
@@ -402,27 +407,27 @@ V5. Cases marked *open* are not repaired yet and stand in
      - EN falling at a tone peak steps the load to zero within 6 ns.
      - minor
      - *open*
-     - datasheet, pending
+     - datasheet, planned
    * - D14
      - The system bench resamples and misses an 80 ns spike.
      - minor
      - *open*
-     - pending
+     - row ``enable_quiet`` on the simulator's own points, planned
    * - D15
      - The power-down draw is averaged just after the rails ramp.
      - minor
      - *open*
-     - pending
+     - datasheet, planned
    * - D16
      - Low rails before high rails draw 2.43 mA from VPL.
      - minor
      - *open*
-     - datasheet, pending
+     - datasheet, planned
    * - D18
      - VPH is rejected by only 69 dB at 217 Hz.
      - minor
      - *open*
-     - datasheet, pending
+     - datasheet, planned
    * - V1
      - The second harmonic at 10 mW comes from the mute switches, whose
        on-resistance moved 130 to 143 ohm at ss_cold, not from the rppd.
@@ -447,7 +452,7 @@ V5. Cases marked *open* are not repaired yet and stand in
      - An ordered shutdown neither fits the sequencer nor removes the click.
      - minor
      - *open* (datasheet statement)
-     - pending
+     - datasheet, planned
    * - V5
      - The handover current leaves no margin at 20 kHz by equation 36 of
        the thesis.

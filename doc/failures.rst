@@ -301,6 +301,38 @@ Trim stalls after ENA with the replica hold
    attempt. At tt all 30 samples gave figures, sample 19 in its second
    attempt.
 
+Stage-1 fold nodes collapsing after ENA
+   The cause of the stop above lay in stage 1. Its sink bias BN charges
+   about 4 pF of sink gates from a 2.5 uA diode, and until it is up the
+   tail pulls FA, FB and TAIL to the top rail while XA floats. The fold
+   nodes then drop by about 1.5 V within 0.2 us. One 1/1 um nMOS a side
+   (drain TAIL, gate FA or FB, source BN) now lifts BN while a fold node is
+   high, and is 0.7 V off in operation. At ff_hot the stops in 10.5 us runs
+   went from 6 of 30 samples to none.
+
+Stage-1 mirror in triode at ff_hot
+   The trim bench read a raw offset of 2.3 to 3.8 mV on every ff_hot sample
+   against a few tenths at tt. The stage-2 input device holds V1 only
+   0.51 V below VPH at ff_hot, and the 16/16 um mirror load needed 0.94 V,
+   so XMLB left saturation and stage 1's gain collapsed. The mirror is now
+   48/8 um (0.38 V), and ff_hot reads -0.49 to 1.42 mV.
+
+Trim offset not repeating at ss_cold
+   Seven of 30 ss_cold samples failed the 0.05 mV repeat check. The repeat
+   read came 3 us after a 16-LSB step of the code (8 mV at OUT), inside an
+   underdamped class-AB tail of about 2.4 us period, and it averaged the
+   only two time points in its window. The repeat state is now 6 us and
+   each read averages 0.5 us over five placed points; the 90 samples repeat
+   within 2.3 uV.
+
+Level shifters undefined while the supplies ramp (open)
+   While DVDD - VNH is below a threshold, no lsup latch has a pull-down on,
+   and at tt sample 7 of the trim bench ENAH, DRVH, MUTEH, CKH and C5 went to
+   VPH between 1.2 and 1.75 us of the supply ramp. Holding EN low cannot
+   prevent it. A skewed pull-up either fails to flip at ss_cold or undoes
+   the active hold of both states, so lsup needs a power-on default or a
+   stated order of the supplies.
+
 Loop hold points at -0.6 V at ss_cold
    Started from the settled tt solution, the hold points at -0.6 V (16 ohm
    and 200 pF) and at +VSW into 200 pF at ss_cold still reached their
@@ -337,6 +369,10 @@ Trim sample cost
    place of 132 us, and a sample takes 85 to 115 s. The first read waits
    until 36 us, because the DAC reference slews for about 27 us after ENA
    at ss_cold.
+   Three quarters of the device evaluations were then the trim DAC's unit
+   transistors. Each weight is now one multi-finger device a stack level,
+   whose mismatch the kit scales by the whole area as it would the units'.
+   With KLU first and seven saved vectors a sample takes 22 to 32 s.
 
 Comparator search stopping at the clock edge
    Without the 10 fF shunt, one mismatch sample in 30 at ff_hot stopped at
