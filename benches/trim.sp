@@ -39,6 +39,7 @@
 .csparam t9     = {t9}
 .csparam window = {window}
 .csparam finish = {t10}
+.csparam maxstep = {maxstep}
 
 * ----------------------------------------------------------------------------
 * Supplies ramp over 5 us, input at AGND through 50 ohm, 32 ohm load
@@ -143,7 +144,7 @@ ccmp  cmp vnh 5f
 .control
 set num_threads=1
 save v(out) v(h5) v(h4) v(h3) v(h2) v(h1) v(h0)
-tran 0.2u $&finish 0 0.5u uic
+tran 0.2u $&finish 0 $&maxstep uic
 
 * ----------------------------------------------------------------------------
 * Stop check

@@ -325,6 +325,14 @@ Trim offset not repeating at ss_cold
    each read averages 0.5 us over five placed points; the 90 samples repeat
    within 2.3 uV.
 
+Trim sample stopping before DRIVE
+   With the driver's gate-node currents at 5 uA, tt sample 27 stopped at
+   13.8 us, between ENA and DRIVE, under KLU, the sparse solver and KLU with
+   rshunt alike, each within 0.03 us of the others, while every node moved
+   slowly at the 0.5 us step limit. With a 0.2 us step limit it ran through
+   and read a raw offset of 0.195 mV. The bench now tries a 0.2 us step
+   limit last.
+
 Level shifters undefined while the supplies ramp (open)
    While DVDD - VNH is below a threshold, no lsup latch has a pull-down on,
    and at tt sample 7 of the trim bench ENAH, DRVH, MUTEH, CKH and C5 went to

@@ -12,10 +12,13 @@ from meas.report import MeasureError, run, run_dir
 DECK = Path("benches/trim.sp")
 # The first attempt allows 10/7 of the default truncation error, which moved
 # no figure by more than 1 uV and cut the run time by 7 % at ss_cold; the
-# retries keep the default.
-ATTEMPTS = [("KLU", ".option klu trtol=10\n"),
-            ("sparse solver", ""),
-            ("KLU and rshunt", ".option klu rshunt=1e12\n")]
+# retries keep the default. Each attempt sets the deck's step limit, and the
+# last one takes 0.2 us where a stop recurred at the same instant under every
+# solver with 0.5 us.
+ATTEMPTS = [("KLU", ".option klu trtol=10\n.param maxstep = 0.5u\n"),
+            ("sparse solver", ".param maxstep = 0.5u\n"),
+            ("KLU and rshunt", ".option klu rshunt=1e12\n.param maxstep = 0.5u\n"),
+            ("KLU with a 0.2 us step limit", ".option klu\n.param maxstep = 0.2u\n")]
 FIGURES = ["offset_raw_mv", "offset_mv", "code", "lsb_mv"]
 STATE = ["repeat_mv", "unsure"]
 REPEAT_MV = 0.05

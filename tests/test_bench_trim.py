@@ -39,7 +39,7 @@ def attempts(monkeypatch, tmp_path, texts):
 def test_first_attempt_gives_the_figures(monkeypatch, tmp_path, capsys):
     seen = attempts(monkeypatch, tmp_path, [(FINISHED, 0)])
     out = capsys.readouterr().out
-    assert seen == [".option klu trtol=10\n"]
+    assert seen == [".option klu trtol=10\n.param maxstep = 0.5u\n"]
     assert "attempt 1, KLU: ran to the end" in out
     assert "offset_raw_mv = 0.183284" in out
     assert "offset_mv = -0.347538" in out
@@ -60,10 +60,15 @@ def test_the_checks_are_not_emitted(monkeypatch, tmp_path, capsys):
 def test_a_stopped_transient_is_run_again_with_the_sparse_solver(monkeypatch, tmp_path, capsys):
     seen = attempts(monkeypatch, tmp_path, [(STOPPED, 0), (FINISHED, 0)])
     out = capsys.readouterr().out
-    assert seen == [".option klu trtol=10\n", ""]
+    assert seen == [".option klu trtol=10\n.param maxstep = 0.5u\n", ".param maxstep = 0.5u\n"]
     assert "attempt 1, KLU: ngspice stopped at 8.14268E-06 s" in out
     assert "attempt 2, sparse solver: ran to the end" in out
     assert "offset_raw_mv = 0.183284" in out
+
+
+def test_every_attempt_sets_the_step_limit():
+    assert all("maxstep" in options for _, options in bench_trim.ATTEMPTS)
+    assert "maxstep = 0.2u" in bench_trim.ATTEMPTS[-1][1]
 
 
 def test_no_attempt_adds_node_capacitance():
@@ -71,8 +76,8 @@ def test_no_attempt_adds_node_capacitance():
 
 
 def test_a_run_stopped_in_every_attempt_fails(monkeypatch, tmp_path, capsys):
-    with pytest.raises(MeasureError, match="all 3 attempts"):
-        attempts(monkeypatch, tmp_path, [(STOPPED, 0)] * 3)
+    with pytest.raises(MeasureError, match="all 4 attempts"):
+        attempts(monkeypatch, tmp_path, [(STOPPED, 0)] * 4)
     assert "offset" not in capsys.readouterr().out
 
 
