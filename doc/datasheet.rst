@@ -22,15 +22,13 @@ sg13g2_stdcell runs the enable sequence from a 1 MHz clock.
 
 Features:
 
-* THD+N at 1 kHz, 10 mW into 32 ohm, -91.3 dB typical, at most -78.7 dB
+* THD+N at 1 kHz, 10 mW into 32 ohm, -98.5 dB typical, at most -95.0 dB
   over the corners (extracted output core)
-* 5.8 uVrms output noise, 20 Hz to 20 kHz
-* output offset within +/-0.71 mV after the automatic trim over corners and
+* 5.97 uVrms output noise, 20 Hz to 20 kHz
+* output offset within +/-0.73 mV after the automatic trim over corners and
   mismatch
-* 1.04 mW quiescent power, calibrated and unmuted
-* enable to calibrated output in 146 us, with at most 18.4 mV at the load
-* no current drawn backwards into the low rails, also when clipped
-* output core (both output stages and the handover) drawn and extracted
+* 1.17 mW quiescent power, calibrated and unmuted
+* stable into an open 1 nF load, with at least 54 deg in the inner loop
 
 2. Block diagram
 ----------------
@@ -112,238 +110,23 @@ between VNH and DVDD.
 4. Electrical characteristics
 -----------------------------
 
-The table gives every row of the specification and of the project. The
-corners are tt (1.5 V and 0.6 V rails, 27 C), ss_cold (1.35 V and 0.54 V,
--40 C) and ff_hot (1.65 V and 0.66 V, 85 C), with the sequencer rail at
-1.2 V +/-10 %. Min and max are taken over the corners and, where a row
-has mismatch samples, over 30 samples at each corner. Every figure comes
-from one run, the ``signoff run`` of ``.ci/run`` on a clean clone of commit a349489, started on 2026-12-22 at 21:17 UTC (the run of 8685ccd
-at 20:19 UTC gave the same value in every row). Source names what
-was simulated: "extracted" is the channel on transistors with the output
-core (outstage and handover) from its extracted layout and the other cells
-from their schematics, "schematic" has every cell from its schematic, and
-"model" is the Verilog-A model fitted at the same corner.
+The table gives every row of the specification and of the project, with
+the conditions in the parameter's name. The corners are tt (1.5 V and
+0.6 V rails, 27 C), ss_cold (1.35 V and 0.54 V, -40 C) and ff_hot (1.65 V
+and 0.66 V, 85 C), with the sequencer rail at 1.2 V +/-10 %, and ss_hot
+(1.35 V, 85 C) for the low stage's drive. Min and max are taken over the
+corners and, where a row has mismatch samples, over 30 samples at each
+corner. Every figure comes from one run, the ``signoff run`` of
+``.ci/run`` on a clean clone of commit f2e5b35, started on 2026-12-23 at
+11:00 UTC. Source names what was simulated: "extracted core" is the
+channel on transistors with the output core (outstage and handover) from
+its extracted layout and the other cells from their schematics,
+"schematic" has every cell from its schematic, "model" is the Verilog-A
+model fitted at the same corner, and "drawn geometry" is the layout itself.
+The table is written by ``meas/datasheet_table.py`` from that run's
+figures.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Conditions
-     - Limit
-     - Typical (tt)
-     - Min
-     - Max
-     - Source
-   * - THD+N, 1 mW into 32 ohm
-     - 1 kHz
-     - at most -70 dB
-     - -89.5 dB
-     - -89.5 dB
-     - -86.5 dB
-     - extracted
-   * - THD+N, 10 mW into 32 ohm, through the handover
-     - 1 kHz
-     - at most -60 dB
-     - -91.3 dB
-     - -92.2 dB
-     - -78.7 dB
-     - extracted
-   * - THD+N, 10 mW into 32 ohm, stretch target
-     - 1 kHz, gates nothing
-     - at most -80 dB
-     - -91.3 dB
-     - -92.2 dB
-     - -78.7 dB (missed at ss_cold)
-     - extracted
-   * - THD+N, 1 mW into 16 ohm
-     - 1 kHz
-     - at most -65 dB
-     - -86.7 dB
-     - -86.7 dB
-     - -84.8 dB
-     - extracted
-   * - Output noise
-     - 20 Hz to 20 kHz, .noise, tt
-     - at most 12 uVrms
-     - 5.78 uVrms
-     -
-     -
-     - extracted
-   * - Output offset after trim
-     - code of the search, 30 samples a corner
-     - -2 to 2 mV
-     - -0.47 to 0.42 mV
-     - -0.58 mV
-     - 0.71 mV
-     - extracted
-   * - Output offset before trim, sigma
-     - 30 samples a corner
-     - at most 5 mV
-     - 0.398 mV
-     - 0.386 mV
-     - 0.504 mV
-     - extracted
-   * - Comparator input offset, sigma
-     - 30 samples a corner
-     - at most 0.4 mV
-     - 0.152 mV
-     - 0.131 mV
-     - 0.211 mV
-     - schematic
-   * - Enable to calibrated, unmuted output
-     - 1 MHz clock
-     - at most 200 us
-     - 146.2 us
-     - 146.2 us
-     - 146.2 us
-     - extracted
-   * - Gain after calibration
-     - 1 kHz into 32 ohm, tt
-     - -1.01 to -0.99
-     - -0.99995
-     -
-     -
-     - extracted
-   * - Gain after calibration
-     - 1 kHz into 32 ohm
-     - -1.02 to -0.98
-     - -0.99995
-     - -1.00000
-     - -0.99981
-     - extracted
-   * - Quiescent power, all rails
-     - calibrated, unmuted, no signal, tt
-     - at most 1.9 mW
-     - 1.037 mW
-     -
-     -
-     - extracted
-   * - Power-down draw, all rails
-     - EN low, printed by the system bench, no row
-     - none
-     - 0.025 uW
-     - 0.015 uW
-     - 0.149 uW
-     - extracted
-   * - Phase margin into 16 ohm
-     - OUT held at 0 and +/-0.6 V
-     - at least 55 deg
-     - 61.6 deg
-     - 59.6 deg
-     - 71.7 deg
-     - extracted
-   * - Phase margin into 200 pF
-     - open load, OUT at 0 and +/-0.6 V
-     - at least 55 deg
-     - 71.8 deg
-     - 70.4 deg
-     - 73.9 deg
-     - extracted
-   * - Phase margin into 16 ohm at +/-VSW
-     - both output stages conduct
-     - at least 55 deg
-     - 67.7 deg
-     - 65.2 deg
-     - 71.5 deg
-     - extracted
-   * - Phase margin into 200 pF at +/-VSW
-     - open load
-     - at least 55 deg
-     - 73.3 deg
-     - 68.5 deg
-     - 75.1 deg
-     - extracted
-   * - Bias start-up
-     - enable to half the reference current
-     - at most 50 us
-     - 0.069 us
-     - 0.039 us
-     - 0.133 us
-     - schematic
-   * - Largest output during the trim search
-     - 0.8 V tone on IN from before EN
-     - at most 25 mV
-     - 8.44 mV
-     - 5.29 mV
-     - 8.48 mV
-     - extracted
-   * - Largest output, EN to READY
-     - 0.8 V tone on IN from before EN
-     - at most 25 mV
-     - 8.44 mV
-     - 8.44 mV
-     - 18.4 mV
-     - extracted
-   * - Largest output, ENA to 30 us after DRIVE
-     - +/-3 mV at stage 1, tone on IN
-     - at most 25 mV
-     - 15.7 mV
-     - 10.5 mV
-     - 21.3 mV
-     - extracted
-   * - Reverse current into the low rails
-     - 1.6 V peak into 32 ohm, 16 ohm ramp to +/-0.9 V
-     - at most 1 mA
-     - 0 mA
-     - 0 mA
-     - 0 mA
-     - extracted
-   * - Fold-back at clipping
-     - same tone and ramp
-     - at most 10 mV
-     - 0.14 mV
-     - 0.14 mV
-     - 2.80 mV
-     - extracted
-   * - Model against transistors, THD+N
-     - 10 mW into 32 ohm, absolute difference
-     - at most 3 dB
-     - 0.03 dB
-     - 0.003 dB
-     - 1.17 dB
-     - model and extracted
-   * - Model quiescent power
-     - fitted idle currents
-     - at most 1.9 mW
-     - 1.037 mW
-     - 0.655 mW
-     - 1.511 mW
-     - model
-   * - Sequencer bench, failed checks
-     - RTL through d_cosim on the model, 15 cases
-     - 0
-     - 0
-     -
-     -
-     - model and RTL
-   * - Reset test, unknown outputs
-     - Icarus, EN unknown then low
-     - 0
-     - 0
-     -
-     -
-     - RTL
-   * - Flow, routing violations
-     - stock OpenROAD flow, sg13g2_stdcell, 1 MHz
-     - 0
-     - 0
-     -
-     -
-     - routed sequencer
-   * - Flow, worst setup slack
-     - slow and fast corners, 5 % derate
-     - at least 0 ns
-     - 19.6 ns
-     -
-     -
-     - routed sequencer
-   * - Flow, worst hold slack
-     - slow and fast corners, 5 % derate
-     - at least 0 ns
-     - 0.126 ns
-     -
-     -
-     - routed sequencer
+.. include:: characteristics.rst
 
 THD+N is the transient THD over two 1 kHz cycles after 0.5 ms of settling,
 with the trim code applied as a pin, plus the output noise integrated from
@@ -357,7 +140,7 @@ rises.
 5.1 THD+N against output power
    THD+N at 1 kHz into 16 ohm and 32 ohm from the model fitted at tt,
    ``doc/model_thdn_power.png``, made by ``make sweep-power``. The model
-   agrees with the transistors within 0.1 dB at 10 mW into 32 ohm at tt
+   agrees with the transistors within 0.31 dB at 10 mW into 32 ohm at tt
    (section 4). The curve's clipping point comes from the model's current
    limit and headroom, 24 mW into 16 ohm and 32 mW into 32 ohm at 1 %
    THD+N. Into 32 ohm the model clips at 1.39 V against the transistors'
@@ -370,16 +153,20 @@ rises.
    with one transistor run at 20 kHz and 10 mW beside it,
    ``doc/model_thd_frequency.png``, made by ``make sweep-frequency``. The
    model has no late handover (thesis "Class-G Headphones Amplifier",
-   equation 36), so only the transistor point shows it: -65.2 dB at
-   20 kHz and 10 mW, against -83.8 dB from the model. Below about 5 kHz
-   the model gives -101.9 dB at 1 mW and -92 dB at 10 mW.
+   equation 36), so only transistor runs show it. The curve and its
+   transistor point (-65.2 dB) were made on the circuit before the
+   stability repairs. The CI run of section 4 gives -68.7 dB at tt,
+   -65.8 dB at ss_cold and -72.5 dB at ff_hot at 20 kHz and 10 mW, against
+   about -84 dB from the model. Below about 5 kHz the model gives
+   -101.9 dB at 1 mW and -92 dB at 10 mW.
 
    .. image:: model_thd_frequency.png
 
 5.3 Supply power against load power
    Class G against the same amplifier on the high rails alone, from the
    model at tt, ``doc/model_supply_power.png``, made by
-   ``make sweep-supply``. Class G saves 41 % at idle (1.04 mW against
+   ``make sweep-supply`` on the circuit before the stability repairs, whose
+   idle power was 1.04 mW against 1.17 mW now. Class G saves 41 % at idle (1.04 mW against
    1.77 mW), 52 to 57 % between 0.1 and 1 mW and 10 % at 10 mW into
    32 ohm. The model adds the whole output current to its idle current, so
    at the lowest levels it overstates both curves.
@@ -390,8 +177,8 @@ rises.
    Output offset of every mismatch sample of the trim bench before and
    after the search, 30 samples at each corner, ``doc/trim_offset.png``,
    made by ``python3 -m meas.datasheet_plots build/signoff/hpdrv`` in the
-   folder of the 8685ccd run, whose values equal those of a349489. Before trim the ff_hot samples sit about 3.5 mV high, the
-   systematic offset of stage 1 at 85 C, which the search removes.
+   folder of the CI run of section 4. Every corner's samples lie within
+   -0.5 to 1.3 mV before trim and within -0.73 to 0.69 mV after it.
 
    .. image:: trim_offset.png
 
@@ -399,7 +186,7 @@ rises.
    The whole channel with its sequencer at tt (system bench): a 0.8 V
    1 kHz tone on IN from before EN, EN at 10 us, the trim search, READY and
    the tone at the output, ``doc/calibration.png``, from the same command
-   and run.
+   and the CI run of section 4.
 
    .. image:: calibration.png
 
@@ -483,25 +270,15 @@ whole sequence again.
 The items below are not met, or were not run, and are stated here so that
 an integrator can design around them.
 
-* The stretch target of -80 dB THD+N at 10 mW into 32 ohm is missed at
-  ss_cold (-78.7 dB), where the gain network's rppd voltage coefficient
-  sets the second harmonic. It gates nothing.
-* THD at 20 kHz and 10 mW into 32 ohm is -65.2 dB on the transistors at tt
-  (one run outside CI, ``make sweep-frequency``), 18.6 dB above the model.
-  The model has no late handover (thesis equation 36), which is the likely
-  cause, but the circuit was not analysed further at that frequency. No
-  row holds the channel at 20 kHz.
-* The model is fitted at one corner and load at a time. Into 16 ohm its
-  fit needs the clipped ends of the DC sweep left out, which the sweep
-  target does and the model bench does not. Into 32 ohm it clips at
-  1.39 V against the transistors' 1.12 V, so its THD+N curve above about
-  20 mW is optimistic.
-* One planted fault (the class-AB idle reference at L = 2 um) is not
-  counted as caught: it raises the model's quiescent power to 33 mW at tt,
-  but the model bench gives no figure at ff_hot under it. It is a listed
-  miss in ``signoff/pending``.
+* THD at 20 kHz and 10 mW into 32 ohm is -68.7 dB at tt and -65.8 dB at
+  ss_cold against -70 dB (-72.5 dB at ff_hot). The handover current and the
+  driver's gate-node currents move it between the corners, and no setting
+  tried meets all three. It is listed in ``signoff/pending``.
+* The level shifters have no defined state while the supplies ramp: with
+  DVDD - VNH below a threshold no latch has a pull-down on, and ENA, DRIVE,
+  MUTE and the comparator clock went high for up to 0.55 us of a ramp in
+  one trim run. Holding EN low does not prevent it.
+* The model is fitted at one corner and load at a time, and its handover
+  has no dynamics, so its THD above 5 kHz is optimistic.
 * The sequencer's own supply current is not in the quiescent power, since
   the logic runs in d_cosim.
-* Outside CI, the clip bench at one crossing of the ranges (X7 in
-  ``doc/crossings.rst``) stops at a level shifter, and the crossings were not
-  run for the system, trim and noise benches.

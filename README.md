@@ -84,93 +84,79 @@ The table gives the figures of the channel at the corners of the limits file
 channel bench simulates the output core (outstage and handover) from its
 extracted layout and the other blocks from their schematics (signoff's
 table marks these rows "on the schematic", and its notes list the nine
-cells that were simulated from their schematic netlists). The figures come
-from one `signoff run signoff/hpdrv.toml --only spec` on 8 cores of commit
-RUNCOMMIT, started on 2026-12-23 at 05:04 UTC, with two exceptions: the clip
-rows come from a `signoff sim ... clip` of the same netlists started at
-06:29 UTC, because that run stopped the clip bench at its former limit of
-30 minutes, and the trim bench of the final commit adds two attempts with
-100 fF on every node for samples that stop under every other solver
-(checked by hand on the six samples of that run that had stopped). A later
-checkout's own figures are those of its `signoff run`, written to
-`build/signoff/hpdrv/spec/table.md`. The datasheet (`doc/datasheet.rst`)
-gives the same figures with their conditions.
+cells that were simulated from their schematic netlists). The extraction is
+Magic's, with the parallel fingers of each device merged into one instance
+(`layout/merge_parallel.py`). Every figure comes from one `.ci/run` on a
+clean clone of commit f2e5b35, started on 2026-12-23 at 11:00 UTC on 8
+cores with an empty HOME. A later checkout's own figures are those of its
+`signoff run`, written to `build/signoff/hpdrv/spec/table.md`. The
+datasheet (`doc/datasheet.rst`) gives the same figures with their
+conditions.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| THD+N, 1 mW into 32 ohm | at most -70 dB | -89.8 dB | -90.4 dB | -88.0 dB |
-| THD+N, 10 mW into 32 ohm, through the handover | at most -60 dB | -98.1 dB | -94.9 dB | -91.4 dB |
-| THD+N, 1 mW into 16 ohm | at most -65 dB | -86.8 dB | -87.5 dB | -85.0 dB |
-| THD+N, 10 mW into 32 ohm, stretch target | at most -80 dB | -98.1 dB | -94.9 dB | -91.4 dB |
-| THD, 20 kHz, 10 mW into 32 ohm | at most -70 dB (aim -75 dB) | HFTT | HFSS | HFFF |
-| Output noise, 20 Hz to 20 kHz | at most 12 uVrms at tt | 5.78 uVrms |  |  |
-| Output offset after trim, 30 samples | -2 to 2 mV | -0.46 to 0.42 mV (29) | -0.55 to 0.38 mV (22) | -0.61 to 0.14 mV (26) |
-| Output offset before trim, sigma of 30 samples | at most 5 mV | 0.389 mV (29) | 0.382 mV (22) | 0.504 mV (26) |
+| THD+N, 1 mW into 32 ohm | at most -70 dB | -89.5 dB | -90.2 dB | -89.1 dB |
+| THD+N, 10 mW into 32 ohm, through the handover | at most -60 dB | -98.5 dB | -95.0 dB | -98.7 dB |
+| THD+N, 1 mW into 16 ohm | at most -65 dB | -86.5 dB | -87.2 dB | -86.1 dB |
+| THD+N, 10 mW into 32 ohm, stretch target | at most -80 dB | -98.5 dB | -95.0 dB | -98.7 dB |
+| THD, 20 kHz, 10 mW into 32 ohm | at most -70 dB (aim -75 dB) | -68.7 dB (missed) | -65.8 dB (missed) | -72.5 dB |
+| Output noise, 20 Hz to 20 kHz | at most 12 uVrms at tt | 5.97 uVrms |  |  |
+| Output offset after trim, 30 samples | -2 to 2 mV | -0.60 to 0.61 mV | -0.64 to 0.69 mV | -0.72 to 0.35 mV |
+| Output offset before trim, sigma of 30 samples | at most 5 mV | 0.406 mV | 0.398 mV | 0.413 mV |
 | Comparator input offset, sigma of 30 samples | at most 0.4 mV | 0.175 mV | 0.131 mV | 0.252 mV |
 | Bias start-up, enable to half current | at most 50 us | 0.130 us | 0.182 us | 0.091 us |
 | Calibration time, EN to READY | at most 200 us | 146.2 us | 146.2 us | 146.2 us |
-| Gain after calibration, 1 kHz into 32 ohm | -0.99 to -1.01 at tt, -0.98 to -1.02 | -0.99999 | -0.99997 | -1.00004 |
-| Quiescent power, calibrated | at most 1.9 mW at tt | 1.434 mW |  |  |
-| Largest output during the trim search | at most 25 mV | 8.55 mV | 8.55 mV | 5.80 mV |
-| Largest output, EN to READY | at most 25 mV | 26.2 mV (missed) | 21.8 mV | 32.6 mV (missed) |
-| Largest output, ENA to 30 us after DRIVE, +/-3 mV at stage 1 | at most 25 mV | 26.5 mV (missed) | 21.8 mV | 32.7 mV (missed) |
-| Phase margin, 16 ohm, OUT at 0 and +/-0.6 V | at least 55 deg | 57.3 deg | 57.5 deg | 59.1 deg |
-| Phase margin, 200 pF, OUT at 0 and +/-0.6 V | at least 55 deg | 72.7 deg | 74.4 deg | 71.5 deg |
-| Phase margin, 16 ohm, OUT at +/-VSW | at least 55 deg | 69.3 deg | 70.9 deg | 68.5 deg |
-| Phase margin, 200 pF, OUT at +/-VSW | at least 55 deg | VSW200TT | VSW200SS | VSW200FF |
-| Inner loop (through CM1) phase margin, open 1 nF | at least 45 deg | 59.2 deg | 62.5 deg | 58.1 deg |
-| Closed-loop 5 mV step into an open 1 nF: overshoot, ratio of successive ringing peaks | at most 25 %, at most 0.5 | 0.001 %, 0 | 0.04 %, 0 | 0.18 %, 0 |
-| Phase margin, high stage at 90 % of the clip level, 32 ohm | at least 55 deg | 64.9 deg | 67.4 deg | 63.7 deg |
-| Phase margin, high stage at 90 % of the clip level, 16 ohm | at least 55 deg | 65.9 deg | 67.7 deg | 65.4 deg |
-| Reverse current into the low rails at clipping | at most 1 mA | CLIPREV |
-| Fold-back at clipping | at most 10 mV | CLIPFOLD |
-| Recovery after a clip, to within 1 % of -IN | at most 20 us | CLIPREC |
-| Ringing after a clip | at most 5 mV | CLIPRING |
-| Model against transistors, THD+N at 10 mW into 32 ohm | at most 3 dB | 0.23 dB | 0.19 dB | 0.06 dB |
-| Model quiescent power | at most 1.9 mW | 1.434 mW | 0.905 mW | 2.417 mW (missed) |
+| Gain after calibration, 1 kHz into 32 ohm | -0.99 to -1.01 at tt, -0.98 to -1.02 | -0.99999 | -0.99997 | -0.99999 |
+| Quiescent power, calibrated | at most 1.9 mW at tt | 1.171 mW |  |  |
+| Largest output during the trim search | at most 25 mV | 8.27 mV | 8.39 mV | 8.38 mV |
+| Largest output, EN to READY | at most 25 mV | 14.5 mV | 14.6 mV | 15.9 mV |
+| Largest output, ENA to 30 us after DRIVE, +/-3 mV at stage 1 | at most 25 mV | 15.5 mV | 17.5 mV | 16.1 mV |
+| Phase margin, 16 ohm, OUT at 0 and +/-0.6 V | at least 55 deg | 59.6 deg | 59.6 deg | 59.2 deg |
+| Phase margin, 200 pF, OUT at 0 and +/-0.6 V | at least 55 deg | 75.3 deg | 76.6 deg | 73.5 deg |
+| Phase margin, 16 ohm, OUT at +/-VSW | at least 55 deg | 71.7 deg | 72.8 deg | 70.0 deg |
+| Phase margin, 200 pF, OUT at +/-VSW | at least 55 deg | 75.3 deg | 76.6 deg | 73.5 deg |
+| Inner loop (through CM1) phase margin, open 1 nF | at least 45 deg | 57.6 deg | 61.3 deg | 54.1 deg |
+| Closed-loop 5 mV step into an open 1 nF: overshoot, ratio of successive ringing peaks | at most 25 %, at most 0.5 | 0.0002 %, 0 | 0.04 %, 0 | 0 %, 0 |
+| Phase margin, high stage at 90 % of the clip level, 32 ohm | at least 55 deg | 66.8 deg | 69.1 deg | 64.4 deg |
+| Phase margin, high stage at 90 % of the clip level, 16 ohm | at least 55 deg | 67.1 deg | 68.8 deg | 65.0 deg |
+| Reverse current into the low rails at clipping | at most 1 mA | 0 mA | 0.001 mA | 0 mA |
+| Fold-back at clipping | at most 10 mV | 3.03 mV | 3.69 mV | 2.51 mV |
+| Recovery after a clip, to within 1 % of -IN | at most 20 us | 15.9 us | 19.1 us | 13.0 us |
+| Ringing after a clip | at most 5 mV | 2.69 mV | 1.57 mV | 1.55 mV |
+| Model against transistors, THD+N at 10 mW into 32 ohm | at most 3 dB | 0.31 dB | 0.26 dB | 0.22 dB |
+| Model quiescent power | at most 1.9 mW | 1.171 mW | 0.742 mW | 1.739 mW |
 | Sequencer bench, failed checks | 0 | 0 |  |  |
 | Reset test, unknown outputs | 0 | 0 |  |  |
 | Flow: routing violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 19.6 ns, 0.126 ns |  |  |
 
-The trim rows give the number of samples with a figure in parentheses. In
-that run six samples stopped under all three solvers of the bench then
-(tt 16; ss_cold 18; ff_hot 2, 14, 15 and 21); each ran through with 100 fF
-on every node, the attempt that the final commit adds, and the four at
-ff_hot then read a raw offset near 2.9 mV. Seven samples at ss_cold gave no
-figure because the raw offset read at the end of the search differed from
-the first read by 0.065 to 0.085 mV, above the bench's 0.05 mV check. Both
-trim rows are pending at ss_cold.
+THD+N with the core extracted and with every cell from its schematic
+(`signoff sim signoff/hpdrv.toml thd --corner C` with and without
+`--schematic`, run on the circuit of this commit outside CI) is given below.
+No deck adds node capacitance, so the difference is the extraction's own.
 
-THD+N at tt with every cell from its schematic (`signoff sim ... thd
---schematic`, same netlists) is -89.76, -98.10 and -86.75 dB on the three
-rows, against -89.76, -98.11 and -86.75 dB with the core extracted; at
-ss_cold SCHSS. THD+N at 1 mW is set by the output noise, and the extracted
-core adds no distortion that these rows can see.
+| Row | tt, extracted | tt, schematic | ss_cold, extracted | ss_cold, schematic |
+|---|---|---|---|---|
+| THD+N, 1 mW into 32 ohm | -89.472 dB | -89.472 dB | -90.152 dB | -90.151 dB |
+| THD+N, 10 mW into 32 ohm | -98.547 dB | -98.540 dB | -94.998 dB | -94.983 dB |
+| THD+N, 1 mW into 16 ohm | -86.463 dB | -86.463 dB | -87.181 dB | -87.180 dB |
 
-The rows that are missed are in `signoff/pending` with their reasons:
-enable_quiet and enable_quiet_offset at tt and ff_hot and the model's
-quiescent power at ff_hot moved when the inner Miller capacitors grew to
-6.8 pF and the gate nodes took fixed 25 uA currents, and the two planted
-faults aimed at those rows (the V1 hold replica, caught at 126 mV at
-ff_hot, and the class-AB idle reference, 26.9 mW at tt) cannot count as
-caught while their rows miss without them. The comparator pair fault is
-caught at ff_hot (0.574 mV) and the sequencer and layout faults as before.
+THD at 20 kHz and 10 mW into 32 ohm misses -70 dB at tt and ss_cold. It is
+in `signoff/pending` with its attempts: the handover current and the
+driver's gate-node currents move it between corners, and no setting tried
+meets every corner.
 
-The stretch target of -80 dB at 10 mW into 32 ohm is met at every corner.
-At 200 pF the inner loop's margin is 33 to 42 deg; the step into 200 pF
-shows 0.1 to 0.4 % overshoot and no ringing, and no row holds that margin.
-
-The drawn core alone (`signoff run signoff/core.toml` on the same commit)
-ends in SIGNOFF PASS: zero DRC errors and an LVS match on both cells, the
-handover's switching point within 0.002 mV of VSW (limit +/-0.25 mV), the
-low stage's drive at |VDS| = 0.18 V at least 12.0 mA at ss_hot (limit
-11.3 mA), and the output metal's current-density ratio 0.962 at 75 mA
-(`core_density`, limit 1). Its layout is pictured in `doc/core_layout.png`.
+The drawn core alone (`signoff run signoff/core.toml`) ends in SIGNOFF
+PASS: zero DRC errors and an LVS match on both cells, the handover's
+switching point within 0.002 mV of VSW (limit +/-0.25 mV), the low stage's
+drive at |VDS| = 0.18 V at least 12.0 mA at ss_hot (limit 11.3 mA), and the
+output metal's current-density ratio 0.962 at 75 mA (`core_density`,
+limit 1). Its layout is pictured in `doc/core_layout.png`.
 
 THD+N is the transient THD over two 1 kHz cycles after 0.5 ms of settling,
 with the trim code applied as a pin, plus the output noise integrated from
 .noise from 20 Hz to 20 kHz at the same corner. THD at 20 kHz is the
-transient THD over four cycles after 0.2 ms.
+transient THD over two cycles after 0.1 ms, with the cycle before checked
+as settled.
 
 Each block's short benches were also run outside CI at seven crossings of
 the supply, temperature, process and passive ranges, without added node
@@ -178,6 +164,16 @@ capacitance. `doc/crossings.rst` holds that table and its misses.
 
 Figures that are not met, and parts not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
+
+### 3.1 CI time
+
+That `.ci/run` took 18 min 4 s of wall time on 8 cores and 102 CPU-minutes
+(user 6052 s plus system 76 s, as `/usr/bin/time` reports them). The spec
+check of the channel took 749 s and its planted faults 299 s. The five
+longest runs, from the first to the last file of each run folder, were the
+clip bench at ff_hot (248 s), tt (235 s) and ss_cold (235 s) and the system
+bench at ss_cold (126 s) and tt (117 s). Every trim sample ran, two at tt after a stop, one in
+its second attempt and one in its fourth.
 
 ## 4 Set-up and use
 
