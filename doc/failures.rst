@@ -179,6 +179,15 @@ DC sweep past -VSW
    past -VSW, in 50 mV steps or started from the clipped end. A 200 us ramp
    of IN finds the clip level instead.
 
+Output excursion at ENA with fixed gate-node currents
+   With the 25 uA gate-node currents and 15/2 um class-AB sources, the
+   enable rows read 26.2 mV at tt and 32.6 mV at ff_hot against 25 mV, the
+   same for either stage-1 offset, and OUT reached -26 mV about 1.2 us
+   after ENA, long before DRIVE. The VPL rail guard is now held off from
+   ENA to DRIVE, the gate-node currents are 5 uA and the class-AB sources
+   12/2 um. The rows read 14.5 to 17.5 mV, and the quiescent power fell
+   from 1.43 to 1.17 mW at tt (1.74 mW at ff_hot for the model).
+
 Handover glitches that grow with IHO
    At 20 kHz and 10 mW into 32 ohm, THD was -67.3, -61.1 and -56.2 dB at
    IHO = 10, 20 and 30 uA (tt, schematic, 2 pF inner Miller). A larger tail
