@@ -159,8 +159,9 @@ Gate-drive currents scaled with the handover current
    Raising IHO to 30 uA with every gate-node source and sink tripled to stay
    above it tripled gm2 and the class-AB gain: the loop through CM1 fell to
    -25 deg (a 645 mV limit cycle) and the class-AB sense loop to 11 deg.
-   The gate nodes now carry fixed 25 uA sources and sinks from the bias
-   beside 19 uA class-AB sources.
+   The gate nodes then took fixed 25 uA sources and sinks from the bias
+   beside 19 uA class-AB sources, later cut to 5 uA and 12/2 um (output
+   excursion at ENA, below).
 
 Loop through CM1 ringing with 1 nF on OUT
    With 1 nF the output pole gm3/CL fell below the crossover gm2/CM2 of the
