@@ -18,37 +18,31 @@ def test_card_lists_every_parameter():
                                  "+ kv = -0.00012"]
 
 
-def test_transistor_deck_holds_header_parameters_and_netlist(monkeypatch, tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n.param vdd=1.5\n")
-    body = tmp_path / "body.sp"
-    body.write_text("* body\n.include $ROOT/spice/amp.spice\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+
+def deck_files(monkeypatch, tmp_path, header, body):
+    """Header and body files of a transistor deck, with signoff's variables set."""
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "body.sp").write_text(body)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    return tmp_path / "body.sp"
+
+def test_transistor_deck_holds_header_parameters_and_netlist(monkeypatch, tmp_path):
+    body = deck_files(monkeypatch, tmp_path, ".temp 27\n.param vdd=1.5\n", "* body\n.include $ROOT/spice/amp.spice\n")
     text = bench_model.transistor_deck(body, {"rload": 32})
     assert text.index(".temp 27") < text.index(".param rload = 32") < text.index("cells.spice")
     assert "$ROOT" not in text and text.rstrip().endswith(".end")
 
 
 def test_an_override_follows_the_deck_default(monkeypatch, tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
-    body = tmp_path / "body.sp"
-    body.write_text("* body\n.param outer_only = 0\n.control\nop\n.endc\n.end\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    body = deck_files(monkeypatch, tmp_path, ".temp 27\n", "* body\n.param outer_only = 0\n.control\nop\n.endc\n.end\n")
     text = bench_model.transistor_deck(body, {"rload": 32}, overrides={"outer_only": 1})
     assert text.index(".param outer_only = 0") < text.index(".param outer_only = 1")
     assert text.rstrip().endswith(".end") and text.count("\n.end\n") == 1
 
 
 def test_an_override_on_a_deck_without_end_is_refused(monkeypatch, tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
-    body = tmp_path / "body.sp"
-    body.write_text("* body\n.param outer_only = 0\n.end\n* trailing note\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    body = deck_files(monkeypatch, tmp_path, ".temp 27\n", "* body\n.param outer_only = 0\n.end\n* trailing note\n")
     with pytest.raises(MeasureError, match=".end"):
         bench_model.transistor_deck(body, {}, overrides={"outer_only": 1})
 

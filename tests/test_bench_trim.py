@@ -112,37 +112,18 @@ def test_the_repeat_bound_holds_in_both_directions(monkeypatch, tmp_path, repeat
             attempts(monkeypatch, tmp_path, [(text, 0)])
 
 
-def test_a_code_between_codes_fails(monkeypatch, tmp_path):
-    with pytest.raises(MeasureError, match="code 31.5 is not one of the 64 codes"):
-        attempts(monkeypatch, tmp_path, [(record("half_code"), 0)])
-
-
-def test_a_code_past_the_range_fails(monkeypatch, tmp_path):
-    text = FINISHED.replace("code = 31", "code = 64")
-    with pytest.raises(MeasureError, match="code 64 is not one"):
-        attempts(monkeypatch, tmp_path, [(text, 0)])
-
-
-def test_a_garbled_record_fails(monkeypatch, tmp_path):
-    with pytest.raises(MeasureError, match="2 lines for offset_mv"):
-        attempts(monkeypatch, tmp_path, [(record("garbled"), 0)])
-
-
-def test_a_missing_figure_fails(monkeypatch, tmp_path):
-    text = FINISHED.replace("lsb_mv = 0.51248\n", "")
-    with pytest.raises(MeasureError, match="0 lines for lsb_mv"):
-        attempts(monkeypatch, tmp_path, [(text, 0)])
-
-
-def test_a_missing_check_fails(monkeypatch, tmp_path):
-    text = FINISHED.replace("unsure = 0\n", "")
-    with pytest.raises(MeasureError, match="0 lines for unsure"):
-        attempts(monkeypatch, tmp_path, [(text, 0)])
-
-
-def test_a_failed_measure_fails(monkeypatch, tmp_path):
-    with pytest.raises(MeasureError, match="ngspice reported an error"):
-        attempts(monkeypatch, tmp_path, [(record("measure_failed"), 0)])
+@pytest.mark.parametrize("text, match", [
+    (lambda: record("half_code"), "code 31.5 is not one of the 64 codes"),
+    (lambda: FINISHED.replace("code = 31", "code = 64"), "code 64 is not one"),
+    (lambda: record("garbled"), "2 lines for offset_mv"),
+    (lambda: FINISHED.replace("lsb_mv = 0.51248\n", ""), "0 lines for lsb_mv"),
+    (lambda: FINISHED.replace("unsure = 0\n", ""), "0 lines for unsure"),
+    (lambda: record("measure_failed"), "ngspice reported an error"),
+], ids=["code between codes", "code past the range", "garbled record", "missing figure",
+        "missing check", "failed measure"])
+def test_a_broken_record_fails(monkeypatch, tmp_path, text, match):
+    with pytest.raises(MeasureError, match=match):
+        attempts(monkeypatch, tmp_path, [(text(), 0)])
 
 
 # ----------------------------------------------------------------------------
