@@ -189,6 +189,20 @@ Output excursion at ENA with fixed gate-node currents
    12/2 um. The rows read 14.5 to 17.5 mV, and the quiescent power fell
    from 1.43 to 1.17 mW at tt (1.74 mW at ff_hot for the model).
 
+High nMOS on at idle at ff_hot
+   The model's idle power at ff_hot was 2.42 mW against 1.9 mW. With
+   IHO = 5 uA against about 58 uA of current on each gate node, the handover
+   could not hold GNH off: it sat 0.54 V above VNH and the high nMOS drew
+   about 190 uA from VPL to VNH, beside 4 x 34 uA in the fixed sources and
+   sinks. With the gate-node currents at 5 uA and 12/2 um class-AB sources
+   the high nMOS draws about 16 uA, and the figure is 1.74 mW.
+
+Hold replica node drifting after DRIVE
+   After DRIVE the V1 hold replica's node YR is left open at high gain. It
+   drifted away from its operating point, and the loop bench's 16 ohm ramp
+   to negative full scale stopped at tt with a time step too small. A pMOS
+   gated by DRV_B (MPARK) holds YR at VPH after DRIVE.
+
 Handover glitches that grow with IHO
    At 20 kHz and 10 mW into 32 ohm, THD was -67.3, -61.1 and -56.2 dB at
    IHO = 10, 20 and 30 uA (tt, schematic, 2 pF inner Miller). A larger tail
