@@ -88,7 +88,9 @@ cells that were simulated from their schematic netlists). The extraction is
 Magic's, with the parallel fingers of each device merged into one instance
 (`layout/merge_parallel.py`). Every figure comes from one `.ci/run` on a
 clean clone of commit f2e5b35, started on 2026-12-23 at 11:00 UTC on 8
-cores with an empty HOME. A later checkout's own figures are those of its
+cores with an empty HOME. A second `.ci/run` on a clean clone of a7508b4
+(12:20 UTC, 17 min 54 s, 101 CPU-minutes), which changes only tests and
+documents, gave the same value in every row. A later checkout's own figures are those of its
 `signoff run`, written to `build/signoff/hpdrv/spec/table.md`. The
 datasheet (`doc/datasheet.rst`) gives the same figures with their
 conditions.
