@@ -274,6 +274,11 @@ an integrator can design around them.
   ss_cold against -70 dB (-72.5 dB at ff_hot). The handover current and the
   driver's gate-node currents move it between the corners, and no setting
   tried meets all three. It is listed in ``signoff/pending``.
+* Both figures (the largest output from EN to READY, and from ENA to 30 us
+  after DRIVE) leave out a step of a few nanoseconds at the DRIVE release.
+  On the simulator's own time points, with DRIVE through its level
+  shifter, OUT goes beyond 25 mV there at tt, ss_cold and ff_hot, so both
+  rows are missed in that case.
 * The level shifters have no defined state while the supplies ramp: with
   DVDD - VNH below a threshold no latch has a pull-down on, and ENA, DRIVE,
   MUTE and the comparator clock went high for up to 0.55 us of a ramp in

@@ -428,6 +428,13 @@ the cover given for an open case is the row or document planned for it.
      - minor
      - *open*
      - datasheet, planned
+   * - D19
+     - OUT steps beyond 25 mV for a few nanoseconds at the DRIVE release;
+       the 100 ns grid of ``enable_quiet`` and the 5 ns DRIVE source of
+       ``enable_quiet_offset`` miss it.
+     - minor
+     - *open*
+     - conditions beside both rows, datasheet section 8
    * - V1
      - The second harmonic at 10 mW comes from the mute switches, whose
        on-resistance moved 130 to 143 ohm at ss_cold, not from the rppd.

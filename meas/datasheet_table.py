@@ -83,6 +83,7 @@ def table(rows, values):
         about = row["about"]
         if row.get("stretch") and "stretch" not in about:
             about += " (stretch target)"
+        about = about.replace("|", "\\|")  # |OUT| is a substitution in reStructuredText
         source = SOURCE.get(row["figure"].split(".")[0], "extracted core")
         if not found:
             cells = ["no figure", "", "", source]

@@ -49,3 +49,10 @@ def test_unknown_corner_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="not readable"):
         values_of(tmp_path / "none.csv")
+
+
+def test_bars_of_a_magnitude_are_escaped(tmp_path):
+    rows = [{"name": "pop", "about": "largest |OUT| on a 100 ns grid", "figure": "system.pop",
+             "max": 25, "unit": "mV"}]
+    text = table(rows, values_of(write(tmp_path, "pop,tt,14.5,mV,extracted\n")))
+    assert "   * - largest \\|OUT\\| on a 100 ns grid" in text

@@ -111,8 +111,8 @@ conditions.
 | Gain after calibration, 1 kHz into 32 ohm | -0.99 to -1.01 at tt, -0.98 to -1.02 | -0.99999 | -0.99997 | -0.99999 |
 | Quiescent power, calibrated | at most 1.9 mW at tt | 1.171 mW |  |  |
 | Largest output during the trim search | at most 25 mV | 8.27 mV | 8.39 mV | 8.38 mV |
-| Largest output, EN to READY | at most 25 mV | 14.5 mV | 14.6 mV | 15.9 mV |
-| Largest output, ENA to 30 us after DRIVE, +/-3 mV at stage 1 | at most 25 mV | 15.5 mV | 17.5 mV | 16.1 mV |
+| Largest output, EN to READY, on a 100 ns grid | at most 25 mV | 14.5 mV | 14.6 mV | 15.9 mV |
+| Largest output, ENA to 30 us after DRIVE, +/-3 mV at stage 1, DRIVE with 5 ns edges, not through its level shifter | at most 25 mV | 15.5 mV | 17.5 mV | 16.1 mV |
 | Phase margin, 16 ohm, OUT at 0 and +/-0.6 V | at least 55 deg | 59.6 deg | 59.6 deg | 59.2 deg |
 | Phase margin, 200 pF, OUT at 0 and +/-0.6 V | at least 55 deg | 75.3 deg | 76.6 deg | 73.5 deg |
 | Phase margin, 16 ohm, OUT at +/-VSW | at least 55 deg | 71.7 deg | 72.8 deg | 70.0 deg |
@@ -130,6 +130,11 @@ conditions.
 | Sequencer bench, failed checks | 0 | 0 |  |  |
 | Reset test, unknown outputs | 0 | 0 |  |  |
 | Flow: routing violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 19.6 ns, 0.126 ns |  |  |
+
+Both figures leave out a step of a few nanoseconds at the DRIVE release.
+On the simulator's own time points, with DRIVE through its level shifter,
+OUT goes beyond 25 mV there at tt, ss_cold and ff_hot, so both rows are
+missed in that case.
 
 THD+N with the core extracted and with every cell from its schematic
 (`signoff sim signoff/hpdrv.toml thd --corner C` with and without
