@@ -117,8 +117,9 @@ and 0.66 V, 85 C), with the sequencer rail at 1.2 V +/-10 %, and ss_hot
 (1.35 V, 85 C) for the low stage's drive. Min and max are taken over the
 corners and, where a row has mismatch samples, over 30 samples at each
 corner. Every figure comes from one run, the ``signoff run`` of
-``.ci/run`` on a clean clone of commit f2e5b35, started on 2026-12-23 at
-11:00 UTC. Source names what was simulated: "extracted core" is the
+``.ci/run`` on a clean clone of commit da3ba30, started on 2026-12-23 at
+22:02 UTC, whose figures are the same in every row as those of the run of
+f2e5b35 that the README cites. Source names what was simulated: "extracted core" is the
 channel on transistors with the output core (outstage and handover) from
 its extracted layout and the other cells from their schematics,
 "schematic" has every cell from its schematic, "model" is the Verilog-A

@@ -88,9 +88,11 @@ cells that were simulated from their schematic netlists). The extraction is
 Magic's, with the parallel fingers of each device merged into one instance
 (`layout/merge_parallel.py`). Every figure comes from one `.ci/run` on a
 clean clone of commit f2e5b35, started on 2026-12-23 at 11:00 UTC on 8
-cores with an empty HOME. A second `.ci/run` on a clean clone of a7508b4
-(12:20 UTC, 17 min 54 s, 101 CPU-minutes), which changes only tests and
-documents, gave the same value in every row. A later checkout's own figures are those of its
+cores with an empty HOME. Two later `.ci/run`s on clean clones, of a7508b4
+(12:20 UTC, 17 min 54 s, 101 CPU-minutes) and of da3ba30 (22:02 UTC), which
+change only tests, documents and row descriptions, gave the same value in
+every row; the datasheet's characteristics table is generated from the
+da3ba30 run. A later checkout's own figures are those of its
 `signoff run`, written to `build/signoff/hpdrv/spec/table.md`. The
 datasheet (`doc/datasheet.rst`) gives the same figures with their
 conditions.
@@ -181,6 +183,12 @@ longest runs, from the first to the last file of each run folder, were the
 clip bench at ff_hot (248 s), tt (235 s) and ss_cold (235 s) and the system
 bench at ss_cold (126 s) and tt (117 s). Every trim sample ran, two at tt after a stop, one in
 its second attempt and one in its fourth.
+
+The run of da3ba30 simulated the same decks and gave the same figures, but
+took 47 min 7 s of wall time and 278 CPU-minutes (user 16555 s plus system
+138 s): the spec check took 2094 s and the planted faults 629 s, and every
+long run took about 2.7 times as long (the clip bench 647 s at tt, 629 s
+at ss_cold and 627 s at ff_hot, the system bench 365 s at ss_cold).
 
 ## 4 Set-up and use
 
