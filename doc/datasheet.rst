@@ -119,9 +119,10 @@ corners and, where a row has mismatch samples, over 30 samples at each
 corner. Every figure comes from one run, the ``signoff run`` of
 ``.ci/run`` on a clean clone of commit da3ba30, started on 2026-12-23 at
 22:02 UTC, whose figures are the same in every row as those of the run of
-f2e5b35 that the README cites. Source names what was simulated: "extracted core" is the
-channel on transistors with the output core (outstage and handover) from
-its extracted layout and the other cells from their schematics,
+f2e5b35 that the README cites. Source names what was simulated:
+"extracted core" is the channel on transistors with the output core
+(outstage and handover) from its extracted layout and the other cells from
+their schematics,
 "schematic" has every cell from its schematic, "model" is the Verilog-A
 model fitted at the same corner, and "drawn geometry" is the layout itself.
 The table is written by ``meas/datasheet_table.py`` from that run's

@@ -429,9 +429,9 @@ the cover given for an open case is the row or document planned for it.
      - *open*
      - datasheet, planned
    * - D19
-     - OUT steps beyond 25 mV for a few nanoseconds at the DRIVE release;
-       the 100 ns grid of ``enable_quiet`` and the 5 ns DRIVE source of
-       ``enable_quiet_offset`` miss it.
+     - A step of a few nanoseconds at the DRIVE release takes OUT beyond
+       25 mV; the 100 ns grid of ``enable_quiet`` and the 5 ns DRIVE source
+       of ``enable_quiet_offset`` miss it.
      - minor
      - *open*
      - conditions beside both rows, datasheet section 8

@@ -90,8 +90,8 @@ Magic's, with the parallel fingers of each device merged into one instance
 clean clone of commit f2e5b35, started on 2026-12-23 at 11:00 UTC on 8
 cores with an empty HOME. Two later `.ci/run`s on clean clones, of a7508b4
 (12:20 UTC, 17 min 54 s, 101 CPU-minutes) and of da3ba30 (22:02 UTC), which
-change only tests, documents and row descriptions, gave the same value in
-every row; the datasheet's characteristics table is generated from the
+change only tests, documents, row descriptions and the table generator,
+gave the same value in every row; the datasheet's characteristics table is generated from the
 da3ba30 run. A later checkout's own figures are those of its
 `signoff run`, written to `build/signoff/hpdrv/spec/table.md`. The
 datasheet (`doc/datasheet.rst`) gives the same figures with their
@@ -186,9 +186,10 @@ its second attempt and one in its fourth.
 
 The run of da3ba30 simulated the same decks and gave the same figures, but
 took 47 min 7 s of wall time and 278 CPU-minutes (user 16555 s plus system
-138 s): the spec check took 2094 s and the planted faults 629 s, and every
-long run took about 2.7 times as long (the clip bench 647 s at tt, 629 s
-at ss_cold and 627 s at ff_hot, the system bench 365 s at ss_cold).
+138 s): the spec check took 2094 s and the planted faults 629 s. Its
+five longest runs took 2.7 to 2.9 times as long as above: the clip bench
+at tt (647 s), ss_cold (629 s) and ff_hot (627 s) and the system bench at
+ss_cold (365 s) and ff_hot (343 s).
 
 ## 4 Set-up and use
 
